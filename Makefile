@@ -4,9 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/wradcount.toml
 
-.PHONY: all rtl events test logic channel signoff clean
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/wrc_*.tcl))
 
-all: rtl events
+PYTHON_EXE ?= python3
+LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: all rtl events layout layout-png test logic channel signoff crossings clean
+
+all: rtl events layout
 
 rtl: build/rtl/wrc_tot_counter_cosim.vvp
 
@@ -19,6 +25,21 @@ events: benches/channel_events.spice
 benches/channel_events.spice: benches/channel_schedule.txt benches/make_channel_events.py wradcount/channel.py
 	PYTHONPATH=. $(PYTHON) benches/make_channel_events.py
 
+layout: $(LAYOUTS)
+
+# Magic runs the drawing script in build/layout, where the script writes its GDS
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	test -s $@ || { tail -n 20 build/layout/$*.log >&2; exit 1; }
+
+# Pictures of the drawn blocks in doc/, committed; the klayout module comes with $(PYTHON_EXE)
+layout-png: $(patsubst build/layout/%.gds,doc/layout_%.png,$(LAYOUTS))
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $(LAYERS) $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -30,6 +51,12 @@ channel: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Shortest benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
+CROSSINGS = ss_fast_supply_cold,ff_slow_supply_hot,ff_slow_supply_cold,sf_slow_supply_hot,fs_slow_supply_hot,ss_low_passives_hot,ff_high_passives_cold
+
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml dcop loop threshold walk hit --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

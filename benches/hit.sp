@@ -18,8 +18,8 @@ IQ in 0 pulse(0 {800*1.602e-19/1n} 6u 0.1n 0.1n 0.9n 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save dbuf aout
+save dbuf aout xch.din
 tran 0.5n 16u 0 5n
-wrdata hit.txt dbuf aout
+wrdata hit.txt dbuf aout xch.din
 .endc
 .end

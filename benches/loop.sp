@@ -25,6 +25,7 @@ RST  st_s settle 1k
 set num_threads=1
 let supply = @vdd[dc]
 let worst = 360
+let range_worst = unitvec(2) * 360
 foreach rangeval 0 1
   foreach settleval 0 1
     alter @vrg[dc] = $rangeval * supply
@@ -43,13 +44,27 @@ foreach rangeval 0 1
     let phasedeg = 180/pi*cph(loopgain)
     meas ac funity when gainmag=1 fall=1
     meas ac phaseu find phasedeg at=funity
+    * cph unwraps from its own start, so the phase can come out a turn away
     let margin = 180 + phaseu
+    while margin > 180
+      let margin = margin - 360
+    end
+    while margin <= -180
+      let margin = margin + 360
+    end
     echo "range $rangeval settle $settleval unity $&funity margin $&margin"
     if margin < worst
       let worst = margin
     end
+    if margin < range_worst[$rangeval]
+      let range_worst[$rangeval] = margin
+    end
   end
 end
+let low_deg = range_worst[0]
+let high_deg = range_worst[1]
+echo "phase_margin_low_deg = $&low_deg"
+echo "phase_margin_high_deg = $&high_deg"
 echo "phase_margin_deg = $&worst"
 .endc
 .end

@@ -18,7 +18,8 @@ charge = ["0 0"]
 for row in rows:
     if row.charge == 0:
         continue
-    amps = row.charge * ELECTRON / (PULSE_NS * 1e-9)
+    # The trapezoid's edges leave an effective width of PULSE_NS - EDGE_NS
+    amps = row.charge * ELECTRON / ((PULSE_NS - EDGE_NS) * 1e-9)
     start = row.inject_ns
     charge += [f"{start}n 0", f"{start + EDGE_NS}n {amps:.6g}",
                f"{start + PULSE_NS - EDGE_NS}n {amps:.6g}", f"{start + PULSE_NS}n 0"]

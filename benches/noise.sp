@@ -28,6 +28,7 @@ setplot noise1
 let reset2 = onoise.m.xch.xrst.xmsrc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xrst.xmpi.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt.msky130_fd_pr__nfet_01v8^2
 let reset_density = sqrt(reset2)
 wrdata noise.txt onoise_spectrum reset_density
+wrdata noise_devices.txt all
 save v(xch.din)
 tran 0.2n 4u
 wrdata pulse.txt v(xch.din)

@@ -1,6 +1,6 @@
-wradcount threshold by bisection on the charge, low range, 100 pA
+wradcount threshold by bisection on the charge, then hits at 1.1 and 1.3 times it, low range, 100 pA
 .include ../spice/wrc_channel.spice
-.param ileak=100p charge=500
+.param ileak=100p charge=500 near_low=0 near_high=0
 .include pins.spice
 XCH in ibias range en settle dout aout vdd 0 wrc_channel
 
@@ -13,11 +13,15 @@ RST  st_s settle 1k
 
 IQ in 0 pulse(0 {charge*1.602e-19/1n} 1u 0.1n 0.1n 0.9n 1)
 
+* Hits just above this sample's own threshold, after the bisection
+IQL in 0 pulse(0 {near_low*1.602e-19/1n} 3u 0.1n 0.1n 0.9n 1)
+IQH in 0 pulse(0 {near_high*1.602e-19/1n} 6u 0.1n 0.1n 0.9n 1)
+
 .control
 set num_threads=1
 save dbuf
 let low = 100
-let high = 1500
+let high = 3100
 let half = @vdd[dc] / 2
 let step = 0
 while step < 10
@@ -35,5 +39,18 @@ while step < 10
   end
   let step = step + 1
 end
+
+let threshold = (low + high) / 2
+let charge_low = 1.1 * threshold
+let charge_high = 1.3 * threshold
+alterparam charge = 0
+alterparam near_low = $&charge_low
+alterparam near_high = $&charge_high
+reset
+set wr_singlescale
+set wr_vecnames
+save dbuf xch.din
+tran 0.5n 9u 0 5n
+wrdata near.txt dbuf xch.din
 .endc
 .end

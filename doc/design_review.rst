@@ -182,3 +182,81 @@ Third review
        counter holds its catch flag clear and disarms while EN is low. Holding the mask until
        the end of blanking waits for the blanking timer, which is pending.
      - ``startup`` drops EN at 120 us; ``logic`` drives DOUT at random while EN is low.
+
+Review of the first channel on transistors
+------------------------------------------
+
+The first channel on transistors was reviewed from its netlists and from waveforms of its own
+benches at tt, ss_hot, ss_cold and ff_hot. Cases 19 and 20 belong to the reset loop, whose two
+rows had three recorded attempts each, so their redesign waits until the whole specification is
+built. Figures in this table name their run, and "extracted" means the drawn amplifier,
+coupling and discriminator with the reset and bias as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 15
+     - 2 ns after an 800 e- hit the input has moved as if it held about 40 fF, twice the
+       sensor, because the follower's gate is not bootstrapped until the amplifier's loop has
+       settled. The gain at DIN is 65 to 79 uV/e-, and walk, dispersion and ENC pay for it.
+     - serious
+     - The follower is W = 3 um, L = 0.25 um. The input holds 27.8 fF at ss_hot on the
+       schematic (``doc/failures/input-capacitance.md``).
+     - ``walk`` prints ``c_in_ff`` at every corner.
+   * - 16
+     - Walk is 38.5 ns at ss_hot on the schematic against 40 ns that must hold extracted.
+     - serious
+     - Follows from 15. Walk read 20.0 to 28.0 ns at the four corners on the schematic.
+     - ``walk`` at every corner, then extracted in the whole run.
+   * - 17
+     - Dispersion is 86.5 e- sigma at ss_hot.
+     - serious
+     - 15, and an input pair of 10 um2 a side, which was the largest share of the
+       discriminator's own 5.6 mV sigma (``doc/failures/pair-offset.md``). The threshold
+       resistor was lengthened to keep 500 e- at the higher gain.
+     - ``threshold`` with 40 samples at ss_cold and ss_hot (row ``dispersion_low``).
+   * - 18
+     - At the trip OUT1 kicks DIN, and AOUT through the coupling capacitor, down by about 3 mV
+       (45 e-), close to the hysteresis.
+     - minor
+     - None in the circuit yet. The dip starts some ns before the buffered DOUT crosses, so
+       it is searched from the hit to 100 ns after the trip.
+     - ``hit`` prints ``din_dip_mv``; yield rows on the extracted discriminator.
+   * - 19
+     - The reset loop's crossover scales with I_RST, so the high range has the least margin.
+       The loop bench also read the high range a turn away and never compared it
+       (``doc/failures/loop-phase-wrap.md``), so the earlier worst figures were the low
+       range's.
+     - serious
+     - Bench mended. The redesign (a loop gain that follows RANGE) waits, because the row has
+       three recorded attempts.
+     - ``loop`` prints ``phase_margin_low_deg`` and ``phase_margin_high_deg`` beside the worst.
+   * - 20
+     - ENC is 65.0 e- at ff_hot, mostly the four reset devices and the amplifier above the
+       loop's crossover.
+     - serious
+     - Follows from 15 on the schematic. The reset devices remain the largest terms.
+     - ``noise`` prints the five largest device contributions in electrons.
+   * - 21
+     - The threshold does not hold at the crossings where the resistor corner leaves the
+       transistors' (392 e- with ss transistors and low resistors at 70 C).
+     - serious
+     - Not mended. The threshold voltage is I_THR R plus a share of n U_T ln 2, I_THR comes
+       from the bench's reference current, and no reference on the channel tracks the
+       resistor. The crossings that miss 450 to 550 e- are listed in ``signoff/pending``.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - 22
+     - Under mismatch at ss_hot, hits a little above a sample's own threshold gave two DOUT
+       pulses in 3 of 40 samples.
+     - serious
+     - With 15 and 17 no sample gave two pulses at ss_cold or ss_hot. No circuit change was
+       aimed at the trailing edge itself.
+     - Project rows ``near_threshold_single`` and ``near_threshold_fires``: each sample's
+       threshold found by the threshold bench, then hits at 1.1 and 1.3 times it, 40 samples
+       at ss_cold and ss_hot.

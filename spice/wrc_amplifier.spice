@@ -9,9 +9,10 @@ XMCP AOUT VCASP  PS  VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=2
 * lower V_GS, because VCASN sits close to VDD at ss and 1.62 V
 XMCN AOUT VCASN Y Y   sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Input follower in its own p-well (deep n-well) with body on its source, so C_gs is bootstrapped
-* and the follower gain stays near 1; weak inversion for g_m, 4 um2 for flicker
-XMF  Y    IN    NS  NS  sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Input follower in its own p-well (deep n-well) with body on its source, so its gain stays near 1.
+* Its gate is not bootstrapped during the rise, because NS follows IN only once the amplifier's
+* loop has settled, so the gate is kept small (0.75 um2): 4 um2 left 39 fF on IN at the rise
+XMF  Y    IN    NS  NS  sky130_fd_pr__nfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Gain device: its C_gs sits on GN and sets the feedback factor C_F/(C1 + C_F + C_GN), so it is kept short
 XMG  NS   GN    VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -25,9 +26,4 @@ XCF  AOUT GN  sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 XMRS RG   VB_AMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRD RG   RG    NS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR  GN   RG    NS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* wire estimate, remove when drawn
-CWA AOUT VSS 3f
-CWG GN   VSS 1f
-CWN NS   VSS 2f
 .ends

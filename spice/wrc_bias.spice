@@ -19,12 +19,13 @@ XFR2 VBF  VDD    VB_AMP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 p
 XOFA VB_AMP EN   VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCA  VB_AMP VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* NMOS unit diode, 20 units at 5 nA each
+* NMOS unit diode, 18 units at 5.6 nA each. With 20 units the low range's top (8 ke-) read
+* code 60 at ss and 0 C, above the 58 that leaves room for leakage and overload.
 XP1  NR   VBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNR  NR   NR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
+XNR  NR   NR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18
 XOFR NR   ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* I_RST: one unit (5.4 nA, RANGE high) or five units in series (1.2 nA, RANGE low)
+* I_RST: one unit (about 6 nA, RANGE high) or five units in series (about 1.3 nA, RANGE low)
 * Every mirror here uses the same unit geometry, because the kit's corners move each size bin differently
 XRH  RH   NR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRL1 RL   NR     RL1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,8 +71,8 @@ XP3  VB_DISC VBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58
 XND  VB_DISC VB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFD VB_DISC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Threshold current reference, two of the discriminator's PMOS units at 120 nA; the current sets
-* the 500 e- threshold with the gain of about 80 uV per electron at DIN
+* Threshold current reference, two of the discriminator's PMOS units at about 130 nA; the current
+* sets the 500 e- threshold with the gain of about 80 uV per electron at DIN
 XNTH VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24
 XPH1 VB_THR  VB_THR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPH2 VB_THR  VB_THR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58

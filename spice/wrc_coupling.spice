@@ -27,10 +27,4 @@ xsettle2 SETTLE1 SETTLE SETTLE2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.121
 xsettle3 SETTLE2 SETTLE SETTLE3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsettle4 SETTLE3 SETTLE VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate, remove when drawn
-cwire1 DIN VSS 2f
-cwire2 VREF_D VSS 2f
-* bottom-plate estimate of the coupling capacitor, remove when drawn
-cplate AOUT VSS 5f
-
 .ends wrc_coupling

@@ -16,19 +16,20 @@ xtail9 TAIL VB_DISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 xtail10 TAIL VB_DISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* (four units a side for a common-centroid row, 2.5 um2 a side for about 3 mV
-* offset, W/L of 10 keeps the pair in weak inversion)
-xina1 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xina2 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xina3 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xina4 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xinb1 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xinb2 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xinb3 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xinb4 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* (four units a side for a common-centroid row, 5 um2 a side; 2.5 um2 left the
+* pair's offset near 3.4 mV of the 5.6 mV trip sigma at ss and 70 C, and 10 um2
+* loaded DIN enough to cost 20% of the gain and 15 ns of walk)
+xina1 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xina2 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xina3 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xina4 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xinb1 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xinb2 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xinb3 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xinb4 MIRROR THRESHOLD TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * (row-end dummies, same unit as the pair)
-xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xdummy2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdummy2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * mirror 1:2 into OUT1
 * OUT1 trips when the DIN side carries twice the THRESHOLD side, which puts
@@ -95,10 +96,10 @@ xoff2 OUT2_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xthr1 THRESHOLD VB_THR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xthr2 THRESHOLD VB_THR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* threshold resistor, three 63 kOhm units
-xres1 THRESHOLD R1 VSS sky130_fd_pr__res_high_po_0p35 l=62
-xres2 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=62
-xres3 R2 VREF_D VSS sky130_fd_pr__res_high_po_0p35 l=62
+* threshold resistor, three units of about 59 kOhm
+xres1 THRESHOLD R1 VSS sky130_fd_pr__res_high_po_0p35 l=58
+xres2 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=58
+xres3 R2 VREF_D VSS sky130_fd_pr__res_high_po_0p35 l=58
 
 * tail decoupling
 * It slows the tail steps that the second stage leaves when it switches.
@@ -106,9 +107,5 @@ xtailcap TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * THRESHOLD decoupling, bottom plate on VREF_D
 xdecap THRESHOLD VREF_D sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* wire estimate, remove when drawn
-cwire1 DOUT VSS 2f
-cwire2 VREF_D VSS 2f
 
 .ends wrc_discriminator

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from wradcount.enc import device_contributions, enc_electrons, group_enc, noise_rms
+from wradcount.enc import (device_contributions, device_label, enc_electrons, group_enc,
+                          largest_contributions, noise_rms)
 
 FREQUENCY = np.logspace(2, 7, 5 * 20 + 1)
 
@@ -97,3 +98,46 @@ def test_device_contributions_skip_parts_and_sums():
     assert len(device_contributions(spectra, "onoise_")) == 3
     with pytest.raises(KeyError):
         device_contributions(spectra, "onoise_m.xdut.xdisc.")
+
+
+def test_device_contributions_skip_dotted_parts():
+    flat = np.ones(3)
+    spectra = {
+        "onoise.m.xch.xamp.xmf.msky130_fd_pr__nfet_01v8": flat,
+        "onoise.m.xch.xamp.xmf.msky130_fd_pr__nfet_01v8.1overf": flat,
+        "onoise.m.xch.xamp.xmf.msky130_fd_pr__nfet_01v8.id": flat,
+        "onoise_r.xch.xdisc.xres1.x0.rbody": flat,
+        "onoise_r.xch.xdisc.xres1.x0.rbody_thermal": flat,
+        "onoise_spectrum": flat,
+    }
+    assert sorted(device_contributions(spectra, "onoise")) == [
+        "onoise.m.xch.xamp.xmf.msky130_fd_pr__nfet_01v8", "onoise_r.xch.xdisc.xres1.x0.rbody"]
+
+
+def test_largest_contributions_in_order_whatever_the_input_order():
+    gain = 100e-6
+    band = math.sqrt(1e6 - 1e2)
+    three = np.full_like(FREQUENCY, 3e-9)
+    four = np.full_like(FREQUENCY, 4e-9)
+    names = ("onoise.m.xch.xrst.xmsrc.msky130_fd_pr__pfet_01v8", "onoise_r.xch.xdisc.xres1.x0.rbody")
+    for order in ((three, four), (four, three)):
+        spectra = dict(zip(names, order))
+        spectra["onoise_spectrum"] = three + four
+        top = largest_contributions(FREQUENCY, spectra, gain, 5, 1e2, 1e6)
+        assert [label for label, _ in top] == (
+            ["xch_xdisc_xres1_x0_rbody", "xch_xrst_xmsrc"] if order[0] is three else
+            ["xch_xrst_xmsrc", "xch_xdisc_xres1_x0_rbody"])
+        assert top[0][1] == pytest.approx(4e-9 * band / gain, rel=1e-2)
+        assert top[1][1] == pytest.approx(3e-9 * band / gain, rel=1e-2)
+    assert len(largest_contributions(FREQUENCY, spectra, gain, 1)) == 1
+
+
+def test_largest_contributions_reject_bad_input():
+    with pytest.raises(ValueError):
+        largest_contributions(FREQUENCY, {"onoise.m.x1.m1": np.ones(3)}, 1e-4)
+    with pytest.raises(KeyError):
+        largest_contributions(FREQUENCY, {"frequency": FREQUENCY}, 1e-4)
+    with pytest.raises(ValueError):
+        largest_contributions(FREQUENCY, {"onoise.m.x1.m1": np.ones_like(FREQUENCY)}, 1e-4, 0)
+    with pytest.raises(ValueError):
+        device_label("inoise_spectrum")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wradcount.pulses import (count_pulses, crossings, falling_crossings, logic_pulses,
+from wradcount.pulses import (count_pulses, crossings, falling_crossings, largest_dip, logic_pulses,
                               rise_time, rising_crossings)
 
 
@@ -177,3 +177,34 @@ def test_rise_time_rejects_bad_requests():
         rise_time(time, value, baseline=0.45, peak=0.75, low_fraction=0.9, high_fraction=0.1)
     with pytest.raises(ValueError):
         rise_time(time, np.where(time > 2e-7, np.nan, value), baseline=0.45, peak=0.75)
+
+
+# dip after a trip
+
+def test_largest_dip_finds_a_notch_in_the_rise():
+    time = np.linspace(0, 100, 1001)
+    rise = np.clip(time / 50, 0, 1) * 0.06
+    notch = np.where(time >= 20, 0.003 * np.exp(-(time - 20) / 5), 0.0)
+    fall = np.where(time > 60, (time - 60) * 0.002, 0.0)
+    dip = largest_dip(time, rise - notch - fall, 10, 100)
+    assert 0.0025 < dip < 0.0031
+    assert largest_dip(time, rise - 2 * notch - fall, 10, 100) > 1.8 * dip
+    assert largest_dip(time, rise - fall, 10, 100) == 0.0
+
+
+def test_largest_dip_ignores_the_decay_after_the_peak():
+    time, value = triangle()
+    assert largest_dip(time, value, 0, 10) == 0.0
+    assert largest_dip(time, -value, 0, 10) == 0.0
+
+
+def test_largest_dip_rejects_a_bad_window():
+    time, value = triangle()
+    with pytest.raises(ValueError):
+        largest_dip(time, value, 5, 5)
+    with pytest.raises(ValueError, match="outside"):
+        largest_dip(time, value, 2, 20)
+    with pytest.raises(ValueError, match="fewer"):
+        largest_dip(time, value, 2.2, 2.8)
+    with pytest.raises(ValueError):
+        largest_dip(time[:-1], value, 0, 5)

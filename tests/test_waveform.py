@@ -81,3 +81,11 @@ def test_a_repeated_time_keeps_the_later_row():
     record = parse_wrdata(" time v(a)\n 0.0 0.0\n 1.0 0.0\n 1.0 1.8\n 2.0 1.8\n")
     assert list(record.scale) == [0.0, 1.0, 2.0]
     assert list(record["v(a)"]) == [0.0, 1.8, 1.8]
+
+
+def test_a_copy_of_the_scale_is_dropped_only_when_equal():
+    record = parse_wrdata(" frequency frequency onoise_spectrum\n 1.0 1.0 3e-9\n 2.0 2.0 4e-9\n")
+    assert list(record) == ["frequency", "onoise_spectrum"]
+    np.testing.assert_allclose(record["onoise_spectrum"], [3e-9, 4e-9])
+    with pytest.raises(WaveformError, match="other values"):
+        parse_wrdata(" frequency frequency onoise_spectrum\n 1.0 1.5 3e-9\n 2.0 2.0 4e-9\n")

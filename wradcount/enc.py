@@ -84,10 +84,11 @@ def group_enc(frequency, contributions: Sequence, gain_per_electron: float,
 def device_contributions(spectra: Mapping, prefix: str) -> dict[str, np.ndarray]:
     """Per-device totals among ngspice noise vectors whose name starts with prefix.
 
-    ngspice writes a device total (onoise_m.xdut.m1) beside its parts
-    (onoise_m.xdut.m1_id, onoise_m.xdut.m1_1overf). We drop every name that
-    extends another selected name by an underscore, to avoid counting a
-    device twice. The summed spectra (onoise_spectrum) never count as a
+    ngspice writes a device total (onoise_m.xdut.m1, or onoise.m.xdut.m1 for
+    a BSIM4 device) beside its parts (onoise_m.xdut.m1_id,
+    onoise.m.xdut.m1.1overf). We drop every name that extends another
+    selected name by an underscore or a dot, to avoid counting a device
+    twice. The summed spectra (onoise_spectrum) never count as a
     device. Matching ignores case.
     """
     prefix = prefix.lower()
@@ -97,8 +98,34 @@ def device_contributions(spectra: Mapping, prefix: str) -> dict[str, np.ndarray]
     }
     totals = {
         name: values for name, values in chosen.items()
-        if not any(name.lower().startswith(other.lower() + "_") for other in chosen if other != name)
+        if not any(name.lower().startswith((other.lower() + "_", other.lower() + "."))
+                   for other in chosen if other != name)
     }
     if not totals:
         raise KeyError(f"no noise vector starts with {prefix!r}")
     return totals
+
+
+def device_label(name: str) -> str:
+    """Short label of an ngspice noise vector: its instance path without the prefix and model name."""
+    parts = [part for part in name.replace("onoise_", "onoise.").split(".") if part]
+    if len(parts) < 2 or parts[0].lower() != "onoise":
+        raise ValueError(f"{name!r} is not an ngspice output noise vector")
+    parts = parts[1:]
+    if parts[0].lower() in ("m", "r", "c", "d", "q") and len(parts) > 1:
+        parts = parts[1:]
+    if len(parts) > 1 and parts[-1].lower().startswith("msky130_"):
+        parts = parts[:-1]
+    return "_".join(parts)
+
+
+def largest_contributions(frequency, spectra: Mapping, gain_per_electron: float, count: int = 5,
+                          f_low: float | None = None, f_high: float | None = None) -> list[tuple[str, float]]:
+    """The count largest device contributions in electrons rms, largest first, as (label, electrons)."""
+    if count < 1:
+        raise ValueError(f"count must be at least 1, got {count}")
+    totals = device_contributions(spectra, "onoise")
+    electrons = [(device_label(name), group_enc(frequency, [density], gain_per_electron, f_low, f_high))
+                 for name, density in totals.items()]
+    electrons.sort(key=lambda item: item[1], reverse=True)
+    return electrons[:count]

@@ -164,3 +164,23 @@ def rise_time(time, value, *, baseline=None, peak=None, baseline_window=None,
     if lower.size == 0:
         raise ValueError(f"pulse starts above {low_fraction:.0%} of its height")
     return float(upper[0] - lower[-1])
+
+
+def largest_dip(time, value, start: float, stop: float) -> float:
+    """Deepest fall of value below its running maximum, between start and its peak in the window.
+
+    The search ends at the highest sample of the window, so the pulse's own
+    decay after its peak never counts. A node that only rises gives 0.
+    """
+    time, value = trace(time, value)
+    start, stop = _finite("start", start), _finite("stop", stop)
+    if not start < stop:
+        raise ValueError(f"window needs start < stop, got {start} and {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"window {start:g} to {stop:g} holds fewer than two samples")
+    window = value[inside]
+    window = window[: int(np.argmax(window)) + 1]
+    return float(np.max(np.maximum.accumulate(window) - window))

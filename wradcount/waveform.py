@@ -62,7 +62,10 @@ def parse_wrdata(text: str, source: str = "<text>") -> Waveforms:
         if _is_number(name):
             raise WaveformError(f"{source}: header field {name!r} is a number, not a vector name")
     folded = [name.lower() for name in names]
-    if len(set(folded)) != len(folded):
+    # Writing a whole plot (wrdata all) repeats its scale as a vector of its own.
+    scale_copies = [index for index in range(1, len(names)) if folded[index] == folded[0]]
+    others = [name for index, name in enumerate(folded) if index not in scale_copies]
+    if len(set(others)) != len(others):
         # A complex vector is written as two columns under one name.
         raise WaveformError(
             f"{source}: repeated vector name in header ({' '.join(names)}); "
@@ -88,6 +91,13 @@ def parse_wrdata(text: str, source: str = "<text>") -> Waveforms:
         row, column = np.argwhere(bad)[0]
         raise WaveformError(f"{source}: line {row + 2} has {rows[row, column]} in {names[column]}")
     scale = rows[:, 0]
+    for index in scale_copies:
+        if not np.array_equal(rows[:, index], scale):
+            raise WaveformError(f"{source}: column {index + 1} repeats the scale's name {names[0]} with other values")
+    if scale_copies:
+        kept = [index for index in range(len(names)) if index not in scale_copies]
+        rows = rows[:, kept]
+        names = [names[index] for index in kept]
     steps = np.diff(scale)
     if (steps < 0).any():
         row = int(np.argmax(steps < 0))

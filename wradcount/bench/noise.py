@@ -1,4 +1,4 @@
-"""ENC at DIN from the noise spectrum and the transient gain per electron."""
+"""ENC at DIN from the noise spectrum and the transient gain per electron, with its largest devices."""
 
 from wradcount import enc, post, waveform
 
@@ -22,3 +22,8 @@ reset = enc.group_enc(frequency, [spectrum.lookup("reset_density")], gain)
 post.print_figure("enc_low_e", total)
 post.print_figure("enc_reset_e", reset)
 post.print_figure("gain_din_uv_per_e", gain * 1e6)
+
+# Five largest devices
+devices = waveform.read_wrdata(folder / "noise_devices.txt")
+for label, electrons in enc.largest_contributions(devices.scale, devices, gain, 5):
+    post.print_figure(f"enc_of_{label}_e", electrons)

@@ -1,10 +1,12 @@
 """Time walk, amplifier rise and discriminator delays at 800 e- and 20 ke-."""
 
-from wradcount import post, pulses, timing, waveform
+from wradcount import charge, post, pulses, timing, waveform
 
 SMALL_TIME = 2e-6
 LARGE_TIME = 12e-6
 THRESHOLD_FRACTION = 500 / 800
+SMALL_CHARGE = 800 * charge.ELECTRON
+STEP_DELAY = 2e-9
 
 folder = post.signoff_dir()
 record = waveform.read_wrdata(folder / "walk.txt")
@@ -30,3 +32,7 @@ post.print_figure("disc_delay_800e_ns", disc * 1e9)
 # The large hit crosses the same level at AOUT, so its discriminator delay is comparable
 large_disc = timing.discriminator_delay(time, aout, dout, level, half, start=LARGE_TIME)
 post.print_figure("disc_delay_20ke_ns", large_disc * 1e9)
+
+# Capacitance that the small hit sees on IN during the rise
+c_in = charge.step_capacitance(time, record.lookup("in"), SMALL_TIME, SMALL_CHARGE, STEP_DELAY)
+post.print_figure("c_in_ff", c_in * 1e15)
