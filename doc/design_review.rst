@@ -206,27 +206,31 @@ coupling and discriminator with the reset and bias as schematics.
        sensor, because the follower's gate is not bootstrapped until the amplifier's loop has
        settled. The gain at DIN is 65 to 79 uV/e-, and walk, dispersion and ENC pay for it.
      - serious
-     - The follower is W = 3 um, L = 0.25 um. The input holds 27.8 fF at ss_hot on the
-       schematic (``doc/failures/input-capacitance.md``).
+     - The follower is W = 3 um, L = 0.25 um (``doc/failures/input-capacitance.md``). The input
+       holds 25.4 to 25.6 fF at the four corners, extracted, and the gain at DIN is 77 to
+       80 uV/e-.
      - ``walk`` prints ``c_in_ff`` at every corner.
    * - 16
      - Walk is 38.5 ns at ss_hot on the schematic against 40 ns that must hold extracted.
      - serious
-     - Follows from 15. Walk read 20.0 to 28.0 ns at the four corners on the schematic.
+     - Follows from 15. Walk read 20.0 to 28.0 ns at the four corners with every block as a
+       schematic, and 25.5 to 36.0 ns extracted in the whole run. The drawn discriminator's
+       OUT1 and OUT2 wiring cost most of the difference; its second cut keeps each under 8 fF.
      - ``walk`` at every corner, then extracted in the whole run.
    * - 17
      - Dispersion is 86.5 e- sigma at ss_hot.
      - serious
-     - 15, and an input pair of 10 um2 a side, which was the largest share of the
-       discriminator's own 5.6 mV sigma (``doc/failures/pair-offset.md``). The threshold
-       resistor was lengthened to keep 500 e- at the higher gain.
+     - 15, and an input pair of 5 um2 a side, the largest share of the discriminator's own
+       5.6 mV sigma (``doc/failures/pair-offset.md``). The threshold resistor was lengthened to
+       keep 500 e- at the higher gain. 68.7 e- at ss_cold and 71.0 e- at ss_hot, extracted.
      - ``threshold`` with 40 samples at ss_cold and ss_hot (row ``dispersion_low``).
    * - 18
      - At the trip OUT1 kicks DIN, and AOUT through the coupling capacitor, down by about 3 mV
        (45 e-), close to the hysteresis.
      - minor
      - None in the circuit yet. The dip starts some ns before the buffered DOUT crosses, so
-       it is searched from the hit to 100 ns after the trip.
+       it is searched from the hit to 100 ns after the trip. It reached 4.6 mV at ss_cold and
+       6.0 mV at ss_hot over 40 samples, extracted, and every sample still gave one pulse.
      - ``hit`` prints ``din_dip_mv``; yield rows on the extracted discriminator.
    * - 19
      - The reset loop's crossover scales with I_RST, so the high range has the least margin.
@@ -235,13 +239,15 @@ coupling and discriminator with the reset and bias as schematics.
        range's.
      - serious
      - Bench mended. The redesign (a loop gain that follows RANGE) waits, because the row has
-       three recorded attempts.
+       three recorded attempts. Extracted, the high range reads 36.1 to 41.3 degrees and the low
+       range 43.8 to 52.3 degrees.
      - ``loop`` prints ``phase_margin_low_deg`` and ``phase_margin_high_deg`` beside the worst.
    * - 20
      - ENC is 65.0 e- at ff_hot, mostly the four reset devices and the amplifier above the
        loop's crossover.
      - serious
-     - Follows from 15 on the schematic. The reset devices remain the largest terms.
+     - Follows from 15. 51.6 to 59.5 e- extracted, with the reset's four devices and the
+       follower as the five largest terms.
      - ``noise`` prints the five largest device contributions in electrons.
    * - 21
      - The threshold does not hold at the crossings where the resistor corner leaves the
