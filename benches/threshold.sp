@@ -11,11 +11,12 @@ RRG  rg_s range 1k
 VST  st_s 0 0
 RST  st_s settle 1k
 
-IQ in 0 pulse(0 {charge*1.602e-19/1n} 1u 0.1n 0.1n 0.9n 1)
+* Each run starts from the operating point, so the hit comes 0.3 us in
+IQ in 0 pulse(0 {charge*1.602e-19/1n} 0.3u 0.1n 0.1n 0.9n 1)
 
 * Hits just above this sample's own threshold, after the bisection
-IQL in 0 pulse(0 {near_low*1.602e-19/1n} 3u 0.1n 0.1n 0.9n 1)
-IQH in 0 pulse(0 {near_high*1.602e-19/1n} 6u 0.1n 0.1n 0.9n 1)
+IQL in 0 pulse(0 {near_low*1.602e-19/1n} 0.3u 0.1n 0.1n 0.9n 1)
+IQH in 0 pulse(0 {near_high*1.602e-19/1n} 2.8u 0.1n 0.1n 0.9n 1)
 
 .control
 set num_threads=1
@@ -28,8 +29,8 @@ while step < 10
   let middle = (low + high) / 2
   alterparam charge = $&middle
   reset
-  tran 0.5n 1.6u 0 5n
-  meas tran peak max v(dbuf) from=1u to=1.6u
+  tran 0.5n 0.9u 0 5n
+  meas tran peak max v(dbuf) from=0.3u to=0.9u
   if peak > half
     echo "bisect $&middle 1"
     let high = middle
@@ -50,7 +51,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 save dbuf xch.din
-tran 0.5n 9u 0 5n
+tran 0.5n 5.3u 0 5n
 wrdata near.txt dbuf xch.din
 .endc
 .end

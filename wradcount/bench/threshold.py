@@ -6,7 +6,7 @@ from wradcount import post, pulses, waveform
 from wradcount.threshold import threshold_from_bisection
 
 LINE = re.compile(r"^bisect (\S+) ([01])$")
-NEAR_WINDOWS = {"1p1": (3e-6, 6e-6), "1p3": (6e-6, 9e-6)}
+NEAR_WINDOWS = {"1p1": (0.3e-6, 2.8e-6), "1p3": (2.8e-6, 5.3e-6)}
 
 folder = post.signoff_dir()
 record = []
