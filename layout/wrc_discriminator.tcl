@@ -23,9 +23,6 @@ set resistor   {l 58 n 3}
 set tail_cap   {w 5 l 5}
 set decap      {w 7 l 7}
 
-# gates of the dummies at the two ends of the input row
-set pair_dummy_gates {VSS VSS}
-
 set cell wrc_discriminator
 set pitch 0.6
 set margin 0.5
@@ -476,18 +473,11 @@ for {set i 0} {$i < [llength $pair_gates]} {incr i} {
     }
 }
 
-# The input row's dummies tie their strips to the ring. The gate goes to the
-# net named in pair_dummy_gates, which is VSS unless a fault is planted.
-foreach unit [list $left_dummy $right_dummy] gate $pair_dummy_gates side {left right} {
+# input row dummies, strips and gate tied to the ring
+foreach unit [list $left_dummy $right_dummy] side {left right} {
     tie [strip $unit 0] [dict get $unit left]
     tie [strip $unit 1] [dict get $unit right]
-    if {$gate eq "VSS"} {
-        tie [pad $unit 0] [dict get $unit $side]
-    } elseif {$gate eq "DIN"} {
-        stub [pad $unit 0] DIN $din_track
-    } else {
-        error "no route for a dummy gate on $gate"
-    }
+    tie [pad $unit 0] [dict get $unit $side]
 }
 
 # THRESHOLD leaves the row on a metal1 bar and a metal2 track to its trunk.
