@@ -16,7 +16,7 @@ wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It c
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone of commit a2076cf, made on 2026-12-21 (47 minutes on 8 cores, see CI time below). The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas and estimated wire loads), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
+Every figure below comes from a whole run of `.ci/run` on a clean clone of commit a2076cf, made on 2026-12-21, and a second whole run on commit 8416269 gave the same figures to the last digit printed (39 minutes on 8 cores, see CI time below). The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas and estimated wire loads), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ Each has a configuration of its own (`signoff/wrc_*.toml`, kind analog), and eac
 
 `make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Walk, DC margins and the hit rows hold at every crossing, while the threshold leaves 450 to 550 e- at four of them (420.8 to 596.6 e-). The table is in `doc/crossings.rst`, and the four crossings are listed in `signoff/pending`.
 
-The whole run above took 47 minutes on 8 cores. signoff dispatches the benches in the order of the locked rows, so the start-up bench (29 minutes of CPU a corner on the extracted blocks) started only after the mismatch samples, 16 minutes in, beside the channel bench (20 minutes a corner). The threshold bench now injects its hits 0.3 us after its operating point instead of 1 us, which gave the same thresholds at the four corners and cuts its CPU time by about 45%, so the start-up bench starts sooner.
+The run on a2076cf took 47 minutes on 8 cores. signoff dispatches the benches in the order of the locked rows, so the start-up bench (about 29 minutes of CPU a corner on the extracted blocks) started only after the mismatch samples, 16 minutes in, beside the channel bench (20 minutes a corner). The threshold bench now injects its hits 0.3 us after its operating point instead of 1 us, which gave the same thresholds and the same dispersion and cut its CPU time by about 45%. The run on 8416269 then started the start-up bench 11 minutes in and took 39 minutes in all.
 
 Every open item is listed in `signoff/pending`, every design failure met so far has a note in `doc/failures/`, and the attempts at missed rows are in `doc/attempts/`.
 
