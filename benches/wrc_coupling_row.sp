@@ -22,8 +22,9 @@ XDISC din vref_d vb_disc vb_thr en dout vdd 0 wrc_discriminator
 XDBUF dout 0 0 vddl vddl dbuf sky130_fd_sc_hd__buf_2
 CDBUF dbuf 0 5f
 
-* AOUT at its rest level behind 100 kOhm, the amplifier's output impedance near
-* 400 kHz in the channel; it is far lower at the decay's frequencies.
+* AOUT behind 100 kOhm, the amplifier's output impedance near 400 kHz in the
+* channel; it is far lower at the decay's frequencies. The MIM blocks AOUT's DC
+* level, so 0.45 V stands in for the real rest level near 0.94 V.
 * The step is 2 mV, well under U_T, because a larger one saturates the
 * bias device in the signal direction and the decay is then a slew.
 VAOUT aout_s 0 pwl(0 0.45 1u 0.45 1.01u 0.452)

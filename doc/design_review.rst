@@ -189,8 +189,9 @@ Review of the first channel on transistors
 The first channel on transistors was reviewed from its netlists and from waveforms of its own
 benches at tt, ss_hot, ss_cold and ff_hot. Cases 19 and 20 belong to the reset loop, whose two
 rows had three recorded attempts each, so their redesign waits until the whole specification is
-built. Figures in this table name their run, and "extracted" means the drawn amplifier,
-coupling and discriminator with the reset and bias as schematics.
+built. Figures in this table come from the README's whole runs of ``.ci/run`` (commits a2076cf
+and 8416269, which gave the same figures) unless the row names another run, and "extracted" means
+the drawn amplifier, coupling and discriminator with the reset and bias as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +215,8 @@ coupling and discriminator with the reset and bias as schematics.
      - Walk is 38.5 ns at ss_hot on the schematic against 40 ns that must hold extracted.
      - serious
      - Follows from 15. Walk read 20.0 to 28.0 ns at the four corners with every block as a
-       schematic, and 25.5 to 36.0 ns extracted in the whole run. The drawn discriminator's
+       schematic (walk bench at every corner, just after the follower change), and 25.5 to
+       36.0 ns extracted in the whole run. The drawn discriminator's
        OUT1 and OUT2 wiring cost most of the difference; its second cut keeps each under 8 fF.
      - ``walk`` at every corner, then extracted in the whole run.
    * - 17

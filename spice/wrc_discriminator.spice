@@ -18,7 +18,7 @@ xtail10 TAIL VB_DISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 * input pair
 * (four units a side for a common-centroid row, 5 um2 a side; 2.5 um2 left the
 * pair's offset near 3.4 mV of the 5.6 mV trip sigma at ss and 70 C, and 10 um2
-* loaded DIN enough to cost 20% of the gain and 15 ns of walk)
+* loaded DIN enough to cost 20% of the gain and 13 ns of walk at ss and 70 C)
 xina1 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xina2 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xina3 OUT1 DIN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08

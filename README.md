@@ -16,7 +16,7 @@ wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It c
 
 ## Results
 
-Every figure below comes from a whole run of `.ci/run` on a clean clone of commit a2076cf, made on 2026-12-21, and a second whole run on commit 8416269 gave the same figures to the last digit printed (39 minutes on 8 cores, see CI time below). The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas and estimated wire loads), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
+Every figure below comes from a whole run of `.ci/run` on a clean clone of commit a2076cf, made on 2026-12-21, and a second whole run on commit 8416269 gave the same figures to the last digit printed (39 minutes on 8 cores, see CI time below). The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ In that run the channel at tt read codes 0, 8, 33, 51 and 63 for 0, 0.8, 5, 8 an
 | Block | Size | DRC, LVS | Row on the block alone (extracted, worst of four corners) |
 |---|---|---|---|
 | wrc_amplifier | 46.2 x 29.7 um | clean, match | AOUT rise 10 to 90% for 2 ke-: 46.5 ns (ff_hot), limit 55 ns |
-| wrc_coupling | 35.9 x 13.1 um | clean, match | DIN time constant: 27.9 us (ff_hot), at least 10 us |
+| wrc_coupling | 35.9 x 13.1 um | clean, match | DIN time constant: 29.0 us (ff_hot), at least 10 us |
 | wrc_discriminator | 63.8 x 30.1 um | clean, match | delay at 10 mV overdrive: 55.3 ns (ss_hot), limit 64 ns |
 
 Each has a configuration of its own (`signoff/wrc_*.toml`, kind analog), and each ended SIGNOFF PASS in the run above. The follower and the NMOS cascode of the amplifier sit in isolated p-wells in deep n-well with their bodies on their sources. The discriminator's input pair is one interdigitated row with dummies at both ends, and its tail, mirror and load rows carry end dummies too. `make layout-png` draws the pictures in `doc/` from the built GDS.
