@@ -10,7 +10,7 @@ LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/wrc_*.tcl
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all rtl events layout layout-png test logic channel signoff crossings clean
+.PHONY: all rtl events layout layout-png test logic channel signoff crossings datasheet flow clean
 
 all: rtl events layout
 
@@ -46,6 +46,9 @@ test: all
 logic:
 	bash benches/logic/run.sh
 
+flow:
+	bash flow/run.sh
+
 channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
@@ -56,7 +59,13 @@ signoff: all
 CROSSINGS = ss_fast_supply_cold,ff_slow_supply_hot,ff_slow_supply_cold,sf_slow_supply_hot,fs_slow_supply_hot,ss_low_passives_hot,ff_high_passives_cold
 
 crossings: all
-	$(SIGNOFF) sim crossings/crossings.toml dcop loop threshold walk hit --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml dcop loop threshold walk hit settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Datasheet curves from typical runs and the mismatch run of the threshold, outside CI
+datasheet: all layout-png
+	$(SIGNOFF) sim datasheet/datasheet.toml tot waves model noise --corner tt --out build/datasheet
+	$(SIGNOFF) sim datasheet/datasheet.toml threshold --corner ss_cold --samples 40 --out build/datasheet-samples
+	PYTHONPATH=. $(PYTHON) datasheet/plots.py build/datasheet/spec build/datasheet-samples/spec doc
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from wradcount.channel import read_schedule
 ELECTRON = 1.602e-19
 PULSE_NS = 1.0
 EDGE_NS = 0.1
-RANGE_LEAD_NS = 25000
+RANGE_LEAD_NS = 30000
 CLEAR_DELAY_NS = 500
 CLEAR_NS = 100
 

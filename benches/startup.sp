@@ -14,38 +14,41 @@ ILEAK in 0 {ileak}
 XDBUF dout 0 0 vddl vddl dbuf sky130_fd_sc_hd__buf_2
 CDBUF dbuf 0 5f
 
-* EN follows the supply, falls at 120 us and rises at 150 us; RANGE rises at 230 us
-VEN  en_s 0 pwl(0 0 10u {vdd} 120u {vdd} 120.001u 0 150u 0 150.001u {vdd})
+* EN follows the supply, falls at 141 us and rises at 171 us; RANGE rises at 301 us
+VEN  en_s 0 pwl(0 0 10u {vdd} 141u {vdd} 141.001u 0 171u 0 171.001u {vdd})
 REN  en_s en 1k
-VRG  rg_s 0 pwl(0 0 230u 0 230.001u {vdd})
+VRG  rg_s 0 pwl(0 0 301u 0 301.001u {vdd})
 RRG  rg_s range 1k
-VST  st_s 0 0
-RST  st_s settle 1k
 
-* Clock, reset release at 20 us, CLEAR after each read at 119, 229 and 299 us
+* Clock, reset release at 12 us, CLEAR after each read at 140, 300 and 340 us, each
+* about 20 us after its blanking has ended
 VCLK clk_s 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 12n 25n)
 RCLK clk_s clk 1k
-VRSN rn_s 0 pwl(0 0 20u 0 20.001u {vdd})
+VRSN rn_s 0 pwl(0 0 12u 0 12.001u {vdd})
 RRSN rn_s rst_n 1k
-VCL  cl_s 0 pwl(0 0 119.5u 0 119.501u {vdd} 119.6u {vdd} 119.601u 0 229.5u 0 229.501u {vdd} 229.6u {vdd} 229.601u 0)
+VCL  cl_s 0 pwl(0 0 140.5u 0 140.501u {vdd} 140.6u {vdd} 140.601u 0 300.5u 0 300.501u {vdd} 300.6u {vdd} 300.601u 0)
 RCL  cl_s clear 1k
 CCLK clk 0 5f
 CRSN rst_n 0 5f
 CCLR clear 0 5f
 
 AIN [clear range en rst_n dbuf clk] [clear_d range_d en_d rst_n_d dout_d clk_d] to_digital
-ACNT [clear_d range_d en_d rst_n_d dout_d clk_d] [hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] counter
-AOUTB [hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] [hit tot5 tot4 tot3 tot2 tot1 tot0] to_analog
+ACNT [clear_d range_d en_d rst_n_d dout_d clk_d] [settle_d hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] counter
+AOUTB [settle_d hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] [settle_l hit tot5 tot4 tot3 tot2 tot1 tot0] to_analog
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wrc_tot_counter_cosim.vvp"] delay=100p
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=200p t_fall=200p
+
+* SETTLE through a kit buffer on the channel's supply, so that it swings rail to rail
+RSL   settle_l settle_b 1k
+XSBUF settle_b 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save hit dbuf xch.din xch.vref_d
-tran 1n 300u 0 5n
-wrdata startup.txt hit dbuf xch.din xch.vref_d
+save hit dbuf settle xch.din xch.vref_d
+tran 1n 341u 0 5n
+wrdata startup.txt hit dbuf settle xch.din xch.vref_d
 .endc
 .end

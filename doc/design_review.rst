@@ -268,3 +268,41 @@ the drawn amplifier, coupling and discriminator with the reset and bias as schem
      - Project rows ``near_threshold_single`` and ``near_threshold_fires``: each sample's
        threshold found by the threshold bench, then hits at 1.1 and 1.3 times it, 40 samples
        at ss_cold and ss_hot.
+
+Cases met while building the blanking
+-------------------------------------
+
+These two cases were not found by reading. They came from ``benches/settle.sp``, which holds
+SETTLE from the bench for longer than needed and prints how long AOUT takes to settle after each
+event and where DIN sits once SETTLE falls, run at the four corners with the amplifier, coupling
+and discriminator extracted. The counter's waits were sized from the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 23
+     - The settle stack, switched as a whole, left DIN 36 to 101 mV below VREF_D when SETTLE
+       fell, and the bias device took 83 to 109 us to bring it within 5 mV. Each SETTLE pulse
+       would have cost about 100 us of blanking on top of the settling of AOUT.
+     - serious
+     - A small switch (W 0.42, L 0.5) at DIN in series with the four long units, whose gates
+       now sit on VDD, so only the small switch's charge reaches DIN (``doc/failures``, settle
+       charge injection).
+     - ``settle`` in CI, project rows ``settle_release_step`` (5 mV at most) and
+       ``settle_release_recovery``.
+   * - 24
+     - The plan's SETTLE of about 50 us is too short. After the supply ramp or a long EN low
+       the input node is recharged at I_RST alone, and AOUT needed up to 73 us at ss_cold to
+       settle within 5 mV, while a RANGE change settles it within about 6 us.
+     - serious
+     - The counter waits 4000 cycles of SETTLE and 4400 of blanking after reset and EN rising,
+       and 500 and 800 after a RANGE change, so the channel bench and the start-up bench pay
+       the long wait only where the input node really slews.
+     - ``settle`` in CI, project rows ``settle_long`` and ``settle_range``, ``make crossings``,
+       and the ``startup`` row.

@@ -1,8 +1,9 @@
-# wrc_coupling: coupling MIM, subthreshold bias row and settle switch
+# wrc_coupling: coupling MIM, subthreshold bias row, settle switch and resistor
 
 # Device sizes
 set cap_w 10 ; set cap_l 10
 set bias_w 0.42 ; set bias_l 2 ; set bias_units 5
+set switch_w 0.42 ; set switch_l 0.5
 set settle_w 0.42 ; set settle_l 17 ; set settle_units 4
 
 set cell wrc_coupling
@@ -80,13 +81,25 @@ load $cell
 set fingers [expr {$bias_units + 2}]
 set bias_cell [device sky130_fd_pr__nfet_01v8 w $bias_w l $bias_l nf $fingers \
     doverlap 0 guard 1 topc 1 botc 1 viagl 100 viagr 100 viagt 0 viagb 0]
+set switch_cell [device sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l nf 1 \
+    guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
 set settle_cell [device sky130_fd_pr__nfet_01v8 w $settle_w l $settle_l m $settle_units \
     poverlap 0 guard 1 topc 1 botc 1 polycov 50 viagate 50 viagl 100 viagr 100 viagt 0 viagb 0]
 set cap_cell [device sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
-foreach part {bias settle cap} {
+foreach part {bias switch settle cap} {
     cellname rename [set ${part}_cell] ${cell}_$part
     set ${part}_cell ${cell}_$part
 }
+
+# A top gate contact on the switch would crowd its drain via, so it has only the
+# bottom one and its channel sits above the cell's centre. We measure the shift
+# to line the channel up with the stack's first unit.
+load $switch_cell
+select top cell
+select area ndiffusion
+lassign [select bbox] - channel_low - channel_high
+set switch_shift [expr {($channel_low + $channel_high) * 0.0025}]
+select clear
 load $cell
 
 # Bias row geometry
@@ -104,6 +117,11 @@ set settle_ring_x [ring_width [device_width $settle_l]]
 set settle_ring_y [ring_height $settle_core]
 set settle_pad [expr {$settle_l / 2.0 + $gate_to_diffcont}]
 set settle_gate [expr {$settle_w / 2.0 + $gate_to_polycont}]
+
+# Switch geometry
+set switch_ring_x [ring_width [device_width $switch_l]]
+set switch_pad [expr {$switch_l / 2.0 + $gate_to_diffcont}]
+set switch_gate [expr {$switch_w / 2.0 + $gate_to_polycont}]
 
 # Floorplan
 set rail_y 0.45
@@ -139,6 +157,16 @@ proc settle_y_of {index} {
     return [expr {$settle_y + (($settle_units - 1) / 2.0 - $index) * $settle_pitch}]
 }
 
+# Switch left of the stack, level with its first unit and under the DIN route
+set settle_ring_left [expr {$settle_x - $settle_ring_x / 2.0}]
+set switch_ring_right [expr {$settle_ring_left - 0.8}]
+set switch_x [expr {$switch_ring_right - $switch_ring_x / 2.0}]
+set channel_y [settle_y_of 0]
+set switch_y [expr {$channel_y - $switch_shift}]
+set switch_drain_x [expr {$switch_x - $switch_pad}]
+set switch_source_x [expr {$switch_x + $switch_pad}]
+place $switch_cell $switch_x $switch_y
+
 # Series links of the bias row
 for {set i 1} {$i < $bias_units} {incr i} {
     set left [expr {[finger_x $i] + $bias_pad - $pad_half}]
@@ -172,6 +200,7 @@ foreach index [list 0 [expr {$fingers - 1}]] side {left right} {
 }
 
 # Series links of the settle stack, alternating ends
+set settle_end [expr {$settle_units - 1}]
 for {set k 0} {$k < $settle_units - 1} {incr k} {
     set side [expr {$k % 2 == 0 ? 1 : -1}]
     set x [expr {$settle_x + $side * $settle_pad}]
@@ -179,16 +208,32 @@ for {set k 0} {$k < $settle_units - 1} {incr k} {
         [expr {$x + $pad_half}] [expr {[settle_y_of $k] + 0.21}]
 }
 
-# SETTLE gate bar, out at the bottom edge
-set settle_top [expr {[settle_y_of 0] + $settle_gate + 0.115}]
-rect m1 [expr {$settle_x - 0.15}] 0 [expr {$settle_x + 0.15}] $settle_top
-label_port SETTLE m1 [expr {$settle_x - 0.15}] 0 [expr {$settle_x + 0.15}] 0.4
+# Stack gate bar to the VDD rail. The m2 goes straight over the bias row
+# because DIN and VREF_D already hold m2 at both ends of the gap.
+set settle_bottom [expr {[settle_y_of $settle_end] - $settle_gate - 0.115}]
+rect m1 [expr {$settle_x - 0.15}] $settle_bottom [expr {$settle_x + 0.15}] $gap_y
+via1 $settle_x $gap_y
+set vdd_y [expr {$top_y - 0.25}]
+rect m2 [expr {$settle_x - 0.13}] $gap_y [expr {$settle_x + 0.13}] $vdd_y
+via1 $settle_x $vdd_y
 
-# DIN: first bias unit, first settle unit and the top plate
+# SETTLE on the switch gate, out at the bottom edge
+set switch_bottom [expr {$channel_y - $switch_gate + 0.115}]
+rect m1 [expr {$switch_x - 0.15}] 0 [expr {$switch_x + 0.15}] $switch_bottom
+label_port SETTLE m1 [expr {$switch_x - 0.15}] 0 [expr {$switch_x + 0.15}] 0.4
+
+# SETTLE0: switch source to the first stack unit, over both rings on m2
+via1 $switch_source_x $channel_y
+via1 $din_x $channel_y
+rect m2 $switch_source_x [expr {$channel_y - 0.13}] $din_x [expr {$channel_y + 0.13}]
+
+# DIN: first bias unit, switch drain and the top plate
 via1 $din_x $bias_y
-via1 $din_x [settle_y_of 0]
-rect m2 [expr {$din_x - 0.13}] [settle_y_of 0] [expr {$din_x + 0.13}] $bias_y
+rect m2 [expr {$din_x - 0.13}] $gap_y [expr {$din_x + 0.13}] $bias_y
 via2_3 $din_x $gap_y
+via1 $switch_drain_x $channel_y
+rect m2 [expr {$switch_drain_x - 0.13}] $channel_y [expr {$switch_drain_x + 0.13}] $gap_y
+via2_3 $switch_drain_x $gap_y
 set plate_low [expr {[lindex $cap_box 1] + 1.0}]
 set plate_high [expr {[lindex $cap_box 3] - 1.0}]
 set exit_y [expr {min(max($gap_y, $plate_low), $plate_high)}]
@@ -200,7 +245,6 @@ label_port DIN m4 [expr {$cap_right - 1.2}] [expr {$exit_y - 0.3}] [expr {$cap_r
 
 # VREF_D: last bias unit and last settle unit down to a rail
 set vref_bias_x [expr {[finger_x $bias_units] + $bias_pad}]
-set settle_end [expr {$settle_units - 1}]
 set vref_settle_x [expr {$settle_x + ($settle_units % 2 == 0 ? -1 : 1) * $settle_pad}]
 via1 $vref_bias_x $bias_y
 via1 $vref_settle_x [settle_y_of $settle_end]
@@ -218,10 +262,15 @@ set join_left [expr {min($bias_ring_right, $settle_ring_right) - 0.115}]
 set join_right [expr {max($bias_ring_right, $settle_ring_right) + 0.115}]
 label_port VSS m1 $join_left [expr {$gap_y - 0.15}] $join_right [expr {$gap_y + 0.15}]
 
+# Switch ring to the stack ring, below the SETTLE0 crossing
+set strap_y [expr {$switch_y - 0.5}]
+rect m1 [expr {$switch_ring_right - 0.115}] [expr {$strap_y - 0.15}] \
+    [expr {$settle_ring_left + 0.115}] [expr {$strap_y + 0.15}]
+
 # AOUT on the bottom-plate contact strip
 label_port AOUT m4 0 [expr {$cap_y - 1.0}] [expr {$cap_left + 0.5}] [expr {$cap_y + 1.0}]
 
-# VDD rail, which no device in this block uses
+# VDD rail
 set right_edge [expr {max($bias_ring_right, $settle_ring_right) + 0.5}]
 label_port VDD m1 0 [expr {$top_y - 0.5}] $right_edge $top_y
 

@@ -208,3 +208,18 @@ def test_largest_dip_rejects_a_bad_window():
         largest_dip(time, value, 2.2, 2.8)
     with pytest.raises(ValueError):
         largest_dip(time[:-1], value, 0, 5)
+
+
+def test_pulse_after_picks_the_one_pulse_in_its_window():
+    from wradcount.pulses import pulse_after
+    found = [(1.0e-6, 1.5e-6), (3.2e-6, 4.0e-6), (9.0e-6, None)]
+    assert pulse_after(found, 3.0e-6, 1e-6) == (3.2e-6, 4.0e-6)
+    assert pulse_after(found, 0.5e-6, 1e-6) == (1.0e-6, 1.5e-6)
+    with pytest.raises(ValueError, match="0 pulses"):
+        pulse_after(found, 5.0e-6, 1e-6)
+    with pytest.raises(ValueError, match="2 pulses"):
+        pulse_after(found, 0.5e-6, 3e-6)
+    with pytest.raises(ValueError, match="never ends"):
+        pulse_after(found, 8.5e-6, 1e-6)
+    with pytest.raises(ValueError):
+        pulse_after(found, 3.0e-6, 0.0)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wradcount.timing import discriminator_delay, dout_delay, time_walk
+from wradcount.timing import discriminator_delay, dout_delay, settling_time, time_walk
 
 VDD = 1.8
 TIME = np.linspace(0, 2e-6, 200001)
@@ -71,3 +71,36 @@ def test_discriminator_delay_fails_without_crossings():
         discriminator_delay(TIME, din + 0.1 * (TIME > 500e-9), np.zeros_like(TIME), 0.95, VDD / 2)
     with pytest.raises(ValueError):
         discriminator_delay(TIME, din, dout_edge(520e-9)[:10], 0.85, VDD / 2)
+
+
+def test_settling_time_of_a_decay_from_either_side():
+    time = np.linspace(0, 100e-6, 100001)
+    for sign in (1, -1):
+        value = 1.0 + sign * 0.1 * np.exp(-np.clip(time - 10e-6, 0, None) / 10e-6)
+        # 100 mV decaying with 10 us into a 5 mV band: 10 us * ln 20 after the edge
+        settled = settling_time(time, value, 10e-6, 99e-6, 0.005, target=1.0)
+        assert settled == pytest.approx(10e-6 * np.log(20), rel=1e-3)
+        assert settling_time(time, value, 5e-6, 99e-6, 0.005, target=1.0) == pytest.approx(
+            5e-6 + 10e-6 * np.log(20), rel=1e-3)
+
+
+def test_settling_time_takes_the_last_exit_and_the_final_value():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where((time > 2e-6) & (time < 3e-6), 0.5, 0.0) + np.where(time > 6e-6, 0.2, 0.0)
+    # the final value is 0.2, so the record is out of its band until the step at 6 us
+    assert settling_time(time, value, 1e-6, 9e-6, 0.01) == pytest.approx(5e-6, abs=2e-9)
+    assert settling_time(time, value, 1e-6, 5e-6, 0.01) == pytest.approx(2e-6, abs=2e-9)
+    assert settling_time(time, np.zeros_like(time), 1e-6, 5e-6, 0.01) == 0.0
+
+
+def test_settling_time_refuses_a_bad_window_or_an_unsettled_record():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = time * 1e5
+    with pytest.raises(ValueError, match="still outside"):
+        settling_time(time, ramp, 1e-6, 9e-6, 0.01, target=0.0)
+    with pytest.raises(ValueError, match="outside the record"):
+        settling_time(time, ramp, 1e-6, 11e-6, 0.01)
+    with pytest.raises(ValueError, match="tolerance"):
+        settling_time(time, ramp, 1e-6, 9e-6, 0.0)
+    with pytest.raises(ValueError):
+        settling_time(time[:-1], ramp, 1e-6, 9e-6, 0.01)

@@ -184,3 +184,17 @@ def largest_dip(time, value, start: float, stop: float) -> float:
     window = value[inside]
     window = window[: int(np.argmax(window)) + 1]
     return float(np.max(np.maximum.accumulate(window) - window))
+
+
+def pulse_after(pulses, moment: float, window: float) -> tuple[float, float]:
+    """The one complete pulse that rises within window after moment."""
+    moment, window = _finite("moment", moment), _finite("window", window)
+    if not window > 0:
+        raise ValueError(f"window must be positive, got {window}")
+    found = [pulse for pulse in pulses if moment <= pulse[0] <= moment + window]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} pulses rise within {window:g} after {moment:g}, not one")
+    rise, fall = found[0]
+    if fall is None:
+        raise ValueError(f"the pulse rising at {rise:g} never ends")
+    return rise, fall

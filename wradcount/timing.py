@@ -54,3 +54,35 @@ def discriminator_delay(time, analog, dout, analog_level: float, dout_level: flo
     analog_time = _first_after(crossings(time, analog, analog_level, analog_edge), start, "analog node")
     dout_time = _first_after(crossings(time, dout, dout_level, "rise"), start, "DOUT")
     return dout_time - analog_time
+
+
+def settling_time(time, value, start: float, stop: float, tolerance: float,
+                  target: float | None = None) -> float:
+    """Time from start until value last leaves target +- tolerance before stop.
+
+    The target defaults to the value at stop. A value that never leaves the
+    band after start settles in zero time.
+    """
+    time, value = trace(time, value)
+    start, stop, tolerance = float(start), float(stop), float(tolerance)
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance:g}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the record or is empty")
+    target = _value_at(time, value, stop) if target is None else float(target)
+    inside = (time >= start) & (time <= stop)
+    window_time, window_value = time[inside], value[inside]
+    if window_time.size < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g}")
+    outside = np.nonzero(np.abs(window_value - target) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == window_time.size - 1:
+        raise ValueError(f"value is still outside the band at {stop:g}")
+    # interpolate the exit through the band's edge
+    edge = target + np.sign(window_value[last] - target) * tolerance
+    t0, t1 = window_time[last], window_time[last + 1]
+    v0, v1 = window_value[last], window_value[last + 1]
+    exit_time = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return float(exit_time - start)

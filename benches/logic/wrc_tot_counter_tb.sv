@@ -19,6 +19,7 @@ module wrc_tot_counter_tb;
   logic       dout;
   logic [5:0] tot;
   logic       hit;
+  logic       settle;
 
   int failures        = 0;
   int unknown_outputs = 0;
@@ -26,16 +27,24 @@ module wrc_tot_counter_tb;
   bit hit_forbidden   = 1'b0;
   bit early_hit_seen  = 1'b0;
   int seed            = 7;
+  int blanking_seed   = 11;
+
+  // Timer lengths as built, so that the cases follow the RTL defaults
+  int settle_cycles = dut.SettleCycles;
+  int blank_cycles  = dut.BlankCycles;
+  int range_settle_cycles = dut.RangeSettleCycles;
+  int range_blank_cycles  = dut.RangeBlankCycles;
 
   wrc_tot_counter dut (
-    .CLK   (clk),
-    .RST_N (rst_n),
-    .CLEAR (clear),
-    .RANGE (range_select),
-    .EN    (enable),
-    .DOUT  (dout),
-    .TOT   (tot),
-    .HIT   (hit)
+    .CLK    (clk),
+    .RST_N  (rst_n),
+    .CLEAR  (clear),
+    .RANGE  (range_select),
+    .EN     (enable),
+    .DOUT   (dout),
+    .TOT    (tot),
+    .HIT    (hit),
+    .SETTLE (settle)
   );
 
   // Clock, rising edges at multiples of 25 ns
@@ -50,9 +59,10 @@ module wrc_tot_counter_tb;
   // The reduction XOR is X for any X or Z bit. Icarus gets $isunknown wrong
   // on a concatenation.
   always @(negedge clk)
-    if (watch_unknowns && (^{tot, hit}) === 1'bx) begin
+    if (watch_unknowns && (^{tot, hit, settle}) === 1'bx) begin
       unknown_outputs++;
-      $display("FAIL unknown output at %0.3f ns (HIT = %b, TOT = %b)", $realtime, hit, tot);
+      $display("FAIL unknown output at %0.3f ns (HIT = %b, TOT = %b, SETTLE = %b)",
+               $realtime, hit, tot, settle);
     end
 
   always @(negedge clk)
@@ -60,6 +70,30 @@ module wrc_tot_counter_tb;
       early_hit_seen = 1'b1;
       fail("HIT asserted while it must stay low");
     end
+
+  // A latched code, or no hit at all, must stay put while EN is low and
+  // through blanking
+  bit         hold_watch  = 1'b0;
+  bit         hold_broken = 1'b0;
+  logic       held_hit;
+  logic [5:0] held_tot;
+
+  always @(negedge clk)
+    if (hold_watch && !hold_broken && (hit !== held_hit || tot !== held_tot)) begin
+      hold_broken = 1'b1;
+      fail($sformatf("output moved from HIT = %b, TOT = %0d while it must hold", held_hit, held_tot));
+    end
+
+  // SETTLE edges
+  int  settle_edges = 0;
+  real settle_rose  = 0.0;
+  real settle_fell  = 0.0;
+
+  always @(settle) begin
+    settle_edges++;
+    if (settle === 1'b1) settle_rose = $realtime;
+    if (settle === 1'b0) settle_fell = $realtime;
+  end
 
   // Skewed copy of DOUT
   // A transport delay (non-blocking with an intra-assignment delay) keeps
@@ -122,6 +156,30 @@ module wrc_tot_counter_tb;
     hit_forbidden  = 1'b1;
   endtask
 
+  task automatic hold_outputs;
+    held_hit    = hit;
+    held_tot    = tot;
+    hold_broken = 1'b0;
+    hold_watch  = 1'b1;
+  endtask
+
+  // The catch opens by CLK edge BlankCycles + 1 after the edge that started
+  // blanking
+  task automatic wait_for_blanking_end;
+    wait_cycles(blank_cycles + 2);
+  endtask
+
+  task automatic set_range(input logic value);
+    if (range_select !== value) begin
+      range_select = value;
+      wait_for_blanking_end();
+    end
+  endtask
+
+  function automatic real uniform(input real low, input real high);
+    return low + (high - low) * ($urandom(blanking_seed) % 100001) / 100000.0;
+  endfunction
+
   // Code within one count of the pulse width in clock periods
   function automatic int code_low(input real width);
     real counts = width / Period - 1.0;
@@ -167,16 +225,23 @@ module wrc_tot_counter_tb;
     rst_n = 1'b1;
     wait_cycles(20);
     expect_idle("reset from unknown");
+    if (settle !== 1'b1)
+      fail("SETTLE low 20 cycles after reset");
+    wait_for_blanking_end();
   endtask
 
-  // Release during a 60-cycle pulse: no code for that pulse, and the next one counts
-  task automatic check_after_release(input string what, input int cycle);
+  // Release during a 60-cycle pulse: no code for that pulse, and the next one
+  // counts. A reset blanks the pulse wherever it falls.
+  task automatic check_after_release(input string what, input int cycle, input bit blanks);
     wait_cycles(12);
     if (cycle >= 4)
       expect_idle($sformatf("%s at cycle %0d of a 60-cycle pulse", what, cycle - 3));
+    else if (blanks)
+      expect_idle($sformatf("%s %0d cycles before a 60-cycle pulse", what, 3 - cycle));
     else
       expect_full_or_idle($sformatf("%s %0d cycles before a 60-cycle pulse", what, 3 - cycle), 60);
 
+    if (blanks) wait_for_blanking_end();
     if (hit === 1'b0) begin
       at_phase(9.0);
       pulse(10 * Period);
@@ -202,7 +267,7 @@ module wrc_tot_counter_tb;
           clear = 1'b0;
         end
       join
-      check_after_release("CLEAR", cycle);
+      check_after_release("CLEAR", cycle, 1'b0);
     end
   endtask
 
@@ -224,7 +289,7 @@ module wrc_tot_counter_tb;
           rst_n = 1'b1;
         end
       join
-      check_after_release("reset release", cycle);
+      check_after_release("reset release", cycle, 1'b1);
     end
   endtask
 
@@ -286,15 +351,15 @@ module wrc_tot_counter_tb;
       foreach (phases[j])
         check_width("pulse", phases[j], widths[i] * Period);
 
-    range_select = 1'b0;
+    set_range(1'b0);
     foreach (charges_low[i])
       check_width($sformatf("low range, %0.0f e-", charges_low[i]), 6.0,
                   tot_width(charges_low[i], 1'b0));
-    range_select = 1'b1;
+    set_range(1'b1);
     foreach (charges_high[i])
       check_width($sformatf("high range, %0.0f e-", charges_high[i]), 6.0,
                   tot_width(charges_high[i], 1'b1));
-    range_select = 1'b0;
+    set_range(1'b0);
   endtask
 
   // One path at a time gets the delayed copy of DOUT, up to a whole clock
@@ -351,6 +416,7 @@ module wrc_tot_counter_tb;
       wait_cycles(8);
       hit_forbidden = 1'b0;
       expect_idle($sformatf("EN back high after wandering DOUT, offset %0d", offset));
+      wait_for_blanking_end();
       at_phase(8.0);
       pulse(10 * Period);
       wait_cycles(10);
@@ -380,8 +446,9 @@ module wrc_tot_counter_tb;
       if (offset >= 0)
         expect_idle($sformatf("EN rising %0d cycles into a 20-cycle pulse", offset));
       else
-        expect_full_or_idle($sformatf("EN rising %0d cycles before a 20-cycle pulse", -offset), 20);
+        expect_idle($sformatf("EN rising %0d cycles before a 20-cycle pulse", -offset));
 
+      wait_for_blanking_end();
       if (hit === 1'b0) begin
         at_phase(14.0);
         pulse(15 * Period);
@@ -391,10 +458,11 @@ module wrc_tot_counter_tb;
     end
   endtask
 
+  // RANGE changes keep a latched code and drop a pulse in progress
   task automatic range_changes;
     logic [5:0] held;
     clear_channel();
-    range_select = 1'b0;
+    set_range(1'b0);
     at_phase(4.0);
     pulse(tot_width(5000.0, 1'b0));
     wait_cycles(10);
@@ -405,10 +473,12 @@ module wrc_tot_counter_tb;
       #7.3 range_select = ~range_select;
       wait_cycles(3);
     end
+    wait_for_blanking_end();
     if (hit !== 1'b1 || tot !== held)
       fail($sformatf("RANGE changes moved a latched code from %0d", held));
 
     clear_channel();
+    watch_for_early_hit();
     at_phase(4.0);
     fork
       pulse(30 * Period);
@@ -418,16 +488,248 @@ module wrc_tot_counter_tb;
       end
     join
     wait_cycles(10);
-    expect_hit("RANGE toggled during a 30-cycle pulse", 29, 31);
+    hit_forbidden = 1'b0;
+    expect_idle("RANGE toggled during a 30-cycle pulse");
+    wait_for_blanking_end();
 
     clear_channel();
+    watch_for_early_hit();
     at_phase(6.0);
     range_select = ~range_select;
     #1.0;
     pulse(12 * Period);
     wait_cycles(10);
-    expect_hit("pulse 1 ns after a RANGE edge", 11, 13);
-    range_select = 1'b0;
+    hit_forbidden = 1'b0;
+    expect_idle("pulse 1 ns after a RANGE edge");
+    wait_for_blanking_end();
+    at_phase(6.0);
+    pulse(12 * Period);
+    wait_cycles(10);
+    expect_hit("pulse after blanking of a RANGE edge", 11, 13);
+    set_range(1'b0);
+  endtask
+
+  // Blanking from RST_N, EN and RANGE edges
+  // SETTLE falls, and the catch opens, on CLK edge N + 1 after the pin edge,
+  // where N is SettleCycles or BlankCycles. The edge lands anywhere within a
+  // clock period ahead of the first synchroniser stage, so both are checked
+  // to lie between N and N + 1 periods after it. After a RANGE edge SETTLE
+  // rises within three periods.
+  localparam int ResetRelease = 0;
+  localparam int EnableRise   = 1;
+  localparam int RangeRise    = 2;
+  localparam int RangeFall    = 3;
+
+  localparam int InBlanking = 0;
+  localparam int JustBefore = 1;
+  localparam int Straddling = 2;
+
+  task automatic blanking_trial(input int kind, input int shape);
+    string edge_names[4] = '{"RST_N release", "EN rising", "RANGE rising", "RANGE falling"};
+    bit    range_edge = kind == RangeRise || kind == RangeFall;
+    int    settle_count = range_edge ? range_settle_cycles : settle_cycles;
+    int    blank_count  = range_edge ? range_blank_cycles : blank_cycles;
+    real   blank_time = blank_count * Period;
+    real   phase = uniform(0.1, Period - 0.1);
+    real   edge_time;
+    real   start;
+    real   width;
+    real   fall_delay;
+    string label;
+
+    clear_channel();
+    @(negedge clk);
+    if (kind == ResetRelease) rst_n = 1'b0;
+    if (kind == EnableRise)   enable = 1'b0;
+    wait_cycles(6);
+
+    // Edge
+    at_phase(phase);
+    label = $sformatf("%s at phase %0.3f ns", edge_names[kind], phase);
+    if (settle !== (kind == ResetRelease || kind == EnableRise))
+      fail($sformatf("%s: SETTLE %b before the edge", label, settle));
+    case (kind)
+      ResetRelease: rst_n = 1'b1;
+      EnableRise:   enable = 1'b1;
+      default:      range_select = ~range_select;
+    endcase
+    edge_time    = $realtime;
+    settle_edges = 0;
+    watch_for_early_hit();
+    hold_outputs();
+
+    // Pulses
+    // Nothing may count until the pulse after blanking. A pulse that starts
+    // within two periods of the catch opening can run a count that is then
+    // dropped, so it is checked only at the end.
+    if (shape == InBlanking) begin
+      start = uniform(1.0, blank_time - 70.0 * Period);
+      width = uniform(1.0, 60.0 * Period);
+      fork
+        begin
+          #(start);
+          pulse(width);
+        end
+        begin
+          // CLEAR must not restart blanking
+          #(uniform(1.0, blank_time - 10.0 * Period));
+          @(negedge clk);
+          clear = 1'b1;
+          @(negedge clk);
+          clear = 1'b0;
+        end
+      join
+      if (hit !== 1'b0 || tot !== 6'd0)
+        fail($sformatf("%s: %0.2f ns pulse %0.2f ns into blanking left HIT or TOT",
+                       label, width, start));
+
+      #(edge_time + (blank_count + 1) * Period + uniform(0.1, 2.0) - $realtime);
+      start = $realtime - edge_time;
+      hit_forbidden = 1'b0;
+      hold_watch    = 1'b0;
+      pulse(10 * Period);
+      wait_cycles(10);
+      expect_hit($sformatf("%s, 10-cycle pulse %0.2f ns after the edge", label, start), 9, 11);
+    end else begin
+      if (shape == JustBefore) begin
+        start = blank_time - uniform(0.1, 2.0);
+        width = 10.0 * Period;
+      end else begin
+        start = blank_time - uniform(2.0 * Period, 40.0 * Period);
+        width = blank_time - start + uniform(0.1, 20.0 * Period);
+      end
+      #(start);
+      if (shape == JustBefore) hold_watch = 1'b0;
+      pulse(width);
+      wait_cycles(10);
+      hit_forbidden = 1'b0;
+      hold_watch    = 1'b0;
+      expect_idle($sformatf("%s, %0.2f ns pulse %0.2f ns after the edge", label, width, start));
+
+      at_phase(9.0);
+      pulse(12 * Period);
+      wait_cycles(10);
+      expect_hit($sformatf("%s, pulse after a blanked one", label), 11, 13);
+    end
+
+    // SETTLE
+    fall_delay = settle_fell - edge_time;
+    if (range_edge) begin
+      if (settle_edges != 2 || settle_rose - edge_time > 3.0 * Period)
+        fail($sformatf("%s: SETTLE made %0d edges, rising %0.2f ns after the edge",
+                       label, settle_edges, settle_rose - edge_time));
+    end else if (settle_edges != 1) begin
+      fail($sformatf("%s: SETTLE made %0d edges", label, settle_edges));
+    end
+    if (fall_delay <= settle_count * Period || fall_delay > (settle_count + 1) * Period)
+      fail($sformatf("%s: SETTLE fell %0.2f ns after the edge", label, fall_delay));
+  endtask
+
+  // RANGE edges alternate, so each trial starts with blanking over
+  task automatic blanking_edges;
+    int trial;
+    int kind;
+    for (trial = 0; trial < 6; trial++)
+      for (kind = ResetRelease; kind <= RangeFall; kind++)
+        blanking_trial(kind, trial % 3);
+  endtask
+
+  // EN low holds a latched code, or no hit, until blanking after EN rising
+  // has ended. Without a latched code, EN falls during a pulse.
+  task automatic enable_low_holds(input bit latched, input int length);
+    real   blank_time = blank_cycles * Period;
+    real   edge_time;
+    int    toggle;
+    string label;
+
+    if (latched) label = $sformatf("EN low after a %0d-cycle hit", length);
+    else         label = $sformatf("EN falling %0d cycles into a pulse", length);
+
+    clear_channel();
+    if (latched) begin
+      at_phase(5.0);
+      pulse(length * Period);
+      wait_cycles(10);
+      expect_hit(label, length - 1, length + 1);
+      hold_outputs();
+      at_phase(uniform(0.1, Period - 0.1));
+      enable = 1'b0;
+    end else begin
+      watch_for_early_hit();
+      at_phase(5.0);
+      dout = 1'b1;
+      #(length * Period + uniform(0.1, Period - 0.1));
+      enable = 1'b0;
+      #(uniform(0.1, 10.0 * Period));
+      dout = 1'b0;
+      wait_cycles(6);
+      expect_idle(label);
+      hold_outputs();
+    end
+
+    // DOUT wanders while EN is low
+    for (toggle = 0; toggle < 20; toggle++) begin
+      dout = ~dout;
+      #(uniform(1.0, 5.0 * Period));
+    end
+    dout = 1'b0;
+    wait_cycles(4);
+    if (settle !== 1'b1)
+      fail($sformatf("%s: SETTLE low while EN is low", label));
+
+    // Pulses during blanking
+    at_phase(uniform(0.1, Period - 0.1));
+    enable = 1'b1;
+    edge_time = $realtime;
+    repeat (3) begin
+      #(uniform(1.0, blank_time / 5.0));
+      pulse(uniform(1.0, blank_time / 10.0));
+    end
+    #(edge_time + (blank_cycles + 1) * Period + uniform(0.1, 2.0) - $realtime);
+    hold_watch = 1'b0;
+    hit_forbidden = 1'b0;
+
+    // The first pulse after blanking is ignored behind a held hit
+    pulse(10 * Period);
+    wait_cycles(10);
+    if (latched) begin
+      if (hit !== 1'b1 || tot !== held_tot)
+        fail($sformatf("%s: pulse after blanking moved the held code %0d", label, held_tot));
+      clear_channel();
+      at_phase(7.0);
+      pulse(15 * Period);
+      wait_cycles(10);
+      expect_hit($sformatf("%s: pulse after CLEAR", label), 14, 16);
+    end else begin
+      expect_hit($sformatf("%s: pulse after blanking", label), 9, 11);
+    end
+  endtask
+
+  // A RANGE change inside the long wait after EN rising restarts it as a
+  // long wait, so a pulse past the short RANGE wait is still ignored
+  task automatic range_during_long_wait;
+    real edge_time;
+    clear_channel();
+    @(negedge clk);
+    enable = 1'b0;
+    wait_cycles(6);
+    at_phase(3.0);
+    enable = 1'b1;
+    wait_cycles(100);
+    at_phase(uniform(0.1, Period - 0.1));
+    range_select = ~range_select;
+    edge_time = $realtime;
+    watch_for_early_hit();
+    #((range_blank_cycles + 50) * Period);
+    pulse(10 * Period);
+    wait_cycles(10);
+    hit_forbidden = 1'b0;
+    expect_idle("pulse after the RANGE wait inside a long wait");
+    #(edge_time + (blank_cycles + 1) * Period + uniform(0.1, 2.0) - $realtime);
+    pulse(10 * Period);
+    wait_cycles(10);
+    expect_hit("pulse after the long wait restarted by RANGE", 9, 11);
+    set_range(1'b0);
   endtask
 
   // Sequence
@@ -450,14 +752,21 @@ module wrc_tot_counter_tb;
     enable_low_with_wandering_dout();
     enable_rising_with_dout_high();
     range_changes();
+    blanking_edges();
+    enable_low_holds(1'b1, 10);
+    enable_low_holds(1'b1, 50);
+    enable_low_holds(1'b0, 3);
+    enable_low_holds(1'b0, 30);
+    range_during_long_wait();
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 
+  // Watchdog, scaled for about 120 blanking waits
   initial begin
-    #50ms;
+    #(4ms + 300 * blank_cycles * Period);
     $fatal(1, "testbench did not finish");
   end
 

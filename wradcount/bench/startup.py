@@ -1,13 +1,11 @@
-"""False hits after power-up, EN low and high and a RANGE change, and the settling of DIN."""
+"""False hits after power-up, EN low and high and a RANGE change, with the counter driving SETTLE."""
 
 import numpy as np
 
 from wradcount import post, pulses, waveform
 
-READ_TIMES = (119e-6, 229e-6, 299e-6)
-EN_FALL = 120e-6
+READ_TIMES = (140e-6, 300e-6, 340e-6)
 RAMP_END = 10e-6
-SETTLED_VOLTS = 5e-3
 
 folder = post.signoff_dir()
 record = waveform.read_wrdata(folder / "startup.txt")
@@ -20,8 +18,12 @@ post.print_figure("false_hits", false_hits)
 supply = post.supply_volts()
 post.print_figure("dout_pulses", len(pulses.logic_pulses(time, record.lookup("dbuf"), 0.3 * supply, 0.7 * supply)))
 
-# Last moment before the EN edge at which DIN still sits more than 5 mV from VREF_D
-before_edge = (time > RAMP_END) & (time < EN_FALL)
-outside = time[before_edge][offset[before_edge] > SETTLED_VOLTS]
-settled_at = outside[-1] if outside.size else RAMP_END
-post.print_figure("settle_us", (settled_at - RAMP_END) * 1e6)
+# SETTLE from the counter through its buffer: one pulse for each event, rail to rail
+settle = record.lookup("settle")
+after_ramp = time > RAMP_END
+post.print_figure("settle_pulses", len(pulses.logic_pulses(time[after_ramp], settle[after_ramp], 0.3 * supply, 0.7 * supply)))
+post.print_figure("settle_high_v", float(settle[after_ramp].max()))
+post.print_figure("settle_low_v", float(settle[after_ramp].min()))
+
+# DIN against VREF_D at each read, long after its SETTLE pulse
+post.print_figure("din_offset_at_read_mv", 1e3 * max(abs(float(np.interp(moment, time, offset))) for moment in READ_TIMES))

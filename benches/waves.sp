@@ -1,0 +1,46 @@
+wradcount waveforms of one 5 ke- hit through the counter, low range, 100 pA, for the datasheet
+.include ../spice/wrc_channel.spice
+.param ileak=100p
+.include pins.spice
+XCH in ibias range en settle dout aout vdd 0 wrc_channel
+
+VEN  en_s 0 {vdd}
+REN  en_s en 1k
+VRG  rg_s 0 0
+RRG  rg_s range 1k
+VCL  cl_s 0 0
+RCL  cl_s clear 1k
+
+* 40 MHz clock and reset release at 0.5 us; blanking ends 110 us later
+VCLK clk_s 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 12n 25n)
+RCLK clk_s clk 1k
+VRSN rn_s 0 pwl(0 0 500n 0 501n {vdd})
+RRSN rn_s rst_n 1k
+CCLK clk 0 5f
+CRSN rst_n 0 5f
+CCLR clear 0 5f
+
+* 5 ke- at 115 us, 1 ns with 0.1 ns edges
+IQ in 0 pwl(0 0 115u 0 115.0001u {5000*1.602e-19/0.9n} 115.0009u {5000*1.602e-19/0.9n} 115.001u 0)
+
+* Counter and hit latch on the buffered DOUT
+AIN [clear range en rst_n dbuf clk] [clear_d range_d en_d rst_n_d dout_d clk_d] to_digital
+ACNT [clear_d range_d en_d rst_n_d dout_d clk_d] [settle_d hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] counter
+AOUTB [settle_d hit_d tot5_d tot4_d tot3_d tot2_d tot1_d tot0_d] [settle_l hit tot5 tot4 tot3 tot2 tot1 tot0] to_analog
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wrc_tot_counter_cosim.vvp"] delay=100p
+.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=200p t_fall=200p
+
+* SETTLE through a kit buffer on the channel's supply, so that it swings rail to rail
+RSL   settle_l settle_b 1k
+XSBUF settle_b 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save in aout xch.din dbuf hit tot5 tot4 tot3 tot2 tot1 tot0
+tran 1n 118u 0 5n
+wrdata waves.txt in aout xch.din dbuf hit tot5 tot4 tot3 tot2 tot1 tot0
+.endc
+.end
