@@ -4,7 +4,8 @@ Crossings of the specification's ranges
 The four corners in CI move resistors and capacitors with the transistors and tie the supply to
 the process (ss at 1.62 V, ff at 1.98 V). The crossings below break those ties. Each block's
 shortest bench was run once at each crossing, without mismatch, by ``make crossings``, which is
-``signoff sim crossings/crossings.toml dcop loop threshold walk hit --corner ... --samples 0``.
+``signoff sim crossings/crossings.toml dcop loop threshold walk hit settle --corner ... --samples 0``
+(the settle bench joined later, see below).
 The configuration ``crossings/crossings.toml`` includes ``signoff/wradcount.toml`` and adds the
 corners, so CI never runs them.
 
@@ -98,3 +99,53 @@ The reset loop misses 45 degrees in the high range at every crossing, as at ever
 its row stays open with three recorded attempts. Everything else holds at every crossing: walk
 23.0 to 34.0 ns, DC margin 58.1 mV or more, AOUT offset 7.4 mV or less, and the 800 e- hit fires
 once with no pulse at zero charge.
+
+Settling at the crossings
+-------------------------
+
+The settle bench came with the counter's blanking and was run at the same seven crossings, on
+the extracted amplifier, coupling and discriminator, with ``signoff sim crossings/crossings.toml
+settle --corner ... --samples 0`` on 2026-12-21 on the sources of commit 21c5e39. The limits
+are those of the project's rows in CI: AOUT settled within the counter's SETTLE of 100 us after
+the supply ramp or 1 ms of EN low, and of 12.5 us after a RANGE edge, and DIN within 5 mV of
+VREF_D once SETTLE falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - AOUT settling, power-up / EN (us)
+     - AOUT settling, RANGE edges (us)
+     - DIN step when SETTLE falls (mV)
+   * - ss_fast_supply_cold
+     - 55.6 / 72.2
+     - 4.7
+     - 2.4
+   * - ff_slow_supply_hot
+     - 38.1 / 55.9
+     - 5.4
+     - 2.2
+   * - ff_slow_supply_cold
+     - 46.8 / 63.5
+     - 4.1
+     - 1.9
+   * - sf_slow_supply_hot
+     - 44.0 / 59.7
+     - 5.6
+     - 2.0
+   * - fs_slow_supply_hot
+     - 43.5 / 60.1
+     - 6.0
+     - 1.6
+   * - ss_low_passives_hot
+     - 43.6 / 58.4
+     - 5.6
+     - 1.8
+   * - ff_high_passives_cold
+     - 49.5 / 69.1
+     - 4.5
+     - 2.6
+
+The longest wait at any crossing, 72.2 us after EN rises at ss_fast_supply_cold, is close to the
+72.9 us of ss_cold in CI, so the 100 us of SETTLE keeps about 27 us in hand everywhere. DIN was
+back within 5 mV of VREF_D within 0.04 us of SETTLE falling at every crossing.
