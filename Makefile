@@ -10,15 +10,21 @@ LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/wrc_*.tcl
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all rtl events layout layout-png test logic channel signoff crossings datasheet flow clean
+.PHONY: all rtl model model-high events layout layout-png test logic channel signoff crossings datasheet flow clean
 
-all: rtl events layout
+all: rtl events layout model
 
 rtl: build/rtl/wrc_tot_counter_cosim.vvp
 
 build/rtl/wrc_tot_counter_cosim.vvp: rtl/wrc_tot_counter.sv rtl/wrc_tot_counter_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s wrc_tot_counter_cosim -o $@ $^
+
+model: build/model/wrc_channel.osdi
+
+build/model/wrc_channel.osdi: model/wrc_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 events: benches/channel_events.spice
 
@@ -60,6 +66,10 @@ CROSSINGS = ss_fast_supply_cold,ff_slow_supply_hot,ff_slow_supply_cold,sf_slow_s
 
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml dcop loop threshold walk hit settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Model against transistors from 4 to 40 ke- in the high range at ss_cold, outside CI
+model-high: all
+	$(SIGNOFF) sim model/high_check.toml model_high --corner ss_cold --out build/model-high
 
 # Datasheet curves from typical runs and the mismatch run of the threshold, outside CI
 datasheet: all layout-png

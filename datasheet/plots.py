@@ -87,7 +87,7 @@ def threshold_histogram(spec: Path, out: Path, corner: str) -> None:
     axis.axvline(values.mean(), color="black", linewidth=1)
     axis.set_xlabel("threshold (e-)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Untrimmed threshold, {len(values)} mismatch samples, {corner}: "
+    axis.set_title(f"Untrimmed threshold, {len(values)} mismatch samples at {corner}\n"
                    f"mean {values.mean():.0f} e-, sigma {values.std(ddof=1):.1f} e-", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
