@@ -4,14 +4,15 @@ Crossings of the specification's ranges
 The four corners in CI move resistors and capacitors with the transistors and tie the supply to
 the process (ss at 1.62 V, ff at 1.98 V). The crossings below break those ties. Each block's
 shortest bench was run once at each crossing, without mismatch, by ``make crossings``, which is
-``signoff sim crossings/crossings.toml dcop loop threshold walk hit settle --corner ... --samples 0``
-(the settle bench joined later, see below).
+``signoff sim crossings/crossings.toml dcop loop threshold walk hit settle --corner ... --samples 0``.
 The configuration ``crossings/crossings.toml`` includes ``signoff/wradcount.toml`` and adds the
 corners, so CI never runs them.
 
-The run recorded here was made on 2026-12-21 on commit a2076cf with the same netlists, on the
-extracted amplifier, coupling and discriminator (Magic, capacitance only) with the reset and bias
-as schematics. ``make crossings`` ends with an error while any row misses, as it does now.
+The run recorded here was made on 2026-12-21 on the sources of commit b8c5bf8, with the coupling's
+new settle path, on the extracted amplifier, coupling and discriminator (Magic, capacitance only)
+with the reset and bias as schematics. An earlier run on commit a2076cf, before the settle path
+changed, gave the same figures within 3 e- of threshold, 0.4 ns of walk, 0.2 degrees of margin and 0.1 mV of DIN dip.
+``make crossings`` ends with an error while any row misses, as it does now.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +29,15 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - ss, 1.98 V, 0 C, high
      - 552.6 (missed)
      - 29.5
-     - 48.5 / 38.8
+     - 48.4 / 38.7
      - 97.9
      - 5.3
      - 1 / 0 / 3.2
    * - ff_slow_supply_hot
      - ff, 1.62 V, 70 C, low
-     - 453.0
+     - 450.1
      - 31.5
-     - 45.5 / 37.9
+     - 45.5 / 37.8
      - 66.8
      - 6.8
      - 1 / 0 / 2.1
@@ -52,34 +53,34 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - sf, 1.62 V, 70 C, typical
      - 497.0
      - 34.0
-     - 49.4 / 41.2
+     - 49.4 / 41.1
      - 58.1
      - 6.9
-     - 1 / 0 / 2.8
+     - 1 / 0 / 2.7
    * - fs_slow_supply_hot
      - fs, 1.62 V, 70 C, typical
-     - 494.0
+     - 497.0
      - 34.0
-     - 48.7 / 37.3
+     - 48.8 / 37.3
      - 102.1
      - 7.4
-     - 1 / 0 / 2.5
+     - 1 / 0 / 2.4
    * - ss_low_passives_hot
      - ss, 1.62 V, 70 C, low
      - 420.8 (missed)
      - 28.5
-     - 45.6 / 35.3
+     - 45.7 / 35.2
      - 117.6
      - 7.4
      - 1 / 0 / 1.2
    * - ff_high_passives_cold
      - ff, 1.98 V, 0 C, high
      - 596.6 (missed)
-     - 33.6
-     - 49.4 / 40.1
+     - 34.0
+     - 49.3 / 39.9
      - 73.9
      - 4.7
-     - 1 / 0 / 4.6
+     - 1 / 0 / 4.5
 
 Limits are those of the rows in CI: threshold 450 to 550 e- (the project's row), walk at most
 40 ns, loop margin at least 45 degrees, DC margin at least 50 mV, AOUT offset at most 10 mV, one
@@ -98,14 +99,14 @@ resistor of the same kind) is not built. The four crossings are listed in ``sign
 The reset loop misses 45 degrees in the high range at every crossing, as at every CI corner, and
 its row stays open with three recorded attempts. Everything else holds at every crossing: walk
 23.0 to 34.0 ns, DC margin 58.1 mV or more, AOUT offset 7.4 mV or less, and the 800 e- hit fires
-once with no pulse at zero charge.
+once with no pulse at zero charge. The threshold at ff_slow_supply_hot, 450.1 e-, holds with almost
+no margin.
 
 Settling at the crossings
 -------------------------
 
-The settle bench came with the counter's blanking and was run at the same seven crossings, on
-the extracted amplifier, coupling and discriminator, with ``signoff sim crossings/crossings.toml
-settle --corner ... --samples 0`` on 2026-12-21 on the sources of commit 21c5e39. The limits
+The settle bench came with the counter's blanking and ran in the same run. Its figures were the
+same to the last digit printed in a first run of it alone on the sources of commit 21c5e39. The limits
 are those of the project's rows in CI: AOUT settled within the counter's SETTLE of 100 us after
 the supply ramp or 1 ms of EN low, and of 12.5 us after a RANGE edge, and DIN within 5 mV of
 VREF_D once SETTLE falls.
