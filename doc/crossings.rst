@@ -95,6 +95,10 @@ R is a kit poly resistor, so the threshold follows the resistor corner. Where th
 leaves the transistors', the CI corners no longer cancel part of it. No reference on the channel
 tracks the resistor, and the mend (a threshold current set by a transistor-made voltage across a
 resistor of the same kind) is not built. The four crossings are listed in ``signoff/pending``.
+Three attempts, screened on the schematics at the four corners and seven crossings, are recorded
+in ``doc/attempts``. Moving most of the threshold onto the pair's ratio did best (441.8 to 555.0 e-
+with tt scaled to 500 e-), and a threshold current that tracks the resistor traded the resistor's
+spread for temperature drift. None was taken into the design.
 
 The reset loop misses 45 degrees in the high range at every crossing, as at every CI corner, and
 its row stays open with three recorded attempts. Everything else holds at every crossing: walk

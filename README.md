@@ -12,7 +12,7 @@ wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It c
   20 fF  --IN                                |
   0-100 pA +--[wrc_amplifier]---------------AOUT--[wrc_coupling]--DIN--[wrc_discriminator]--DOUT--[wrc_tot_counter]--TOT[5:0], ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8, made on 2026-12-21 (40 minutes on 8 cores). The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Model rows come from the Verilog-A model with its parameters from block runs of those same netlists. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
+Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8, made on 2026-12-21 (40 minutes on 8 cores), and a second whole run on commit 1007d3f gave the same figures to the last digit printed, in the same time. The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Model rows come from the Verilog-A model with its parameters from block runs of those same netlists. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -102,9 +102,9 @@ Each has a configuration of its own (`signoff/wrc_*.toml`, kind analog), and eac
 
 ### Crossings and CI time
 
-`make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Walk, DC margins, the hit rows and the settling hold at every crossing, while the threshold leaves 450 to 550 e- at four of them (420.8 to 596.6 e-) and sits at 450.1 e- at a fifth. The tables are in `doc/crossings.rst`, and the four crossings are listed in `signoff/pending`.
+`make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Walk, DC margins, the hit rows and the settling hold at every crossing, while the threshold leaves 450 to 550 e- at four of them (420.8 to 596.6 e-) and sits at 450.1 e- at a fifth. The tables are in `doc/crossings.rst`, the four crossings are listed in `signoff/pending`, and three attempts at them, screened on the schematics, are in `doc/attempts/` (the best left the spread at 441.8 to 555.0 e- with tt scaled to 500 e-).
 
-The run on b8c5bf8 took 40 minutes on 8 cores. signoff dispatches the benches in the order of the locked rows, and the channel and start-up benches, now about 300 and 340 us of simulated time with the counter's clock, are the longest.
+The runs on b8c5bf8 and 1007d3f each took 40 minutes on 8 cores. signoff dispatches the benches in the order of the locked rows, and the channel and start-up benches, now about 300 and 340 us of simulated time with the counter's clock, are the longest.
 
 Every open item is listed in `signoff/pending`, every design failure met so far has a note in `doc/failures/`, and the attempts at missed rows are in `doc/attempts/`.
 
