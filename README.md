@@ -10,7 +10,12 @@ wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It c
            +--------------------+                                                                |
   sensor   +--[wrc_reset]<----------SENSE----+                                                   v
   20 fF  --IN                                |
-  0-100 pA +--[wrc_amplifier]---------------AOUT--[wrc_coupling]--DIN--[wrc_discriminator]--DOUT--[wrc_tot_counter]--TOT[5:0], ## Results
+  0-100 pA +--[wrc_amplifier]---------------AOUT--[wrc_coupling]--DIN--[wrc_discriminator]--DOUT--[wrc_tot_counter]--TOT[5:0], HIT
+                                                     ^ SETTLE                                     |  CLK RST_N CLEAR RANGE EN
+                                                     +--------------------------------------------+
+```
+
+## Results
 
 Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8, made on 2026-12-21 (40 minutes on 8 cores), and a second whole run on commit 1007d3f gave the same figures to the last digit printed, in the same time. The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such mixed rows "on the schematic", because two blocks are not drawn. Model rows come from the Verilog-A model with its parameters from block runs of those same netlists. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
 
@@ -80,7 +85,7 @@ The counter holds SETTLE high and ignores DOUT for 4000 and 4400 cycles (100 and
 
 The model falls behind at the top of the high range, where AOUT clips and its creep is an empirical fit of each range.
 
-The planted coupling-bias fault wires the first of the replica's ten series master units straight to VB_CPL, so the coupling bias device gets ten times its current. The model bench's block run then reads a coupling time constant of 4.2 us at tt and 5.5 us at ss_cold, and the project row on that figure fails. INL stays at 0.64 % at tt and the 5 ke- agreement within 1.3 % (1.10 % at tt and 1.29 % at ss_cold with the fault, against 1.18 and 1.01 % without), because the bias device saturates in the signal direction and its droop of I_SAT/C (8.6 mV/us with the fault) shortens every pulse in proportion to its length. A bias device drawn ten times shorter carries less current in this kit (187 against 242 pA at tt), so it is no fault of the coupling. Neither slip can fail the INL or agreement rows while the channel still works, which is why the fault is aimed at the coupling's time constant, a requirement of the specification.
+The planted coupling-bias fault wires the first of the replica's ten series master units straight to VB_CPL, so the coupling bias device gets ten times its current. In the fault run of the whole run on 1007d3f the model bench's block run read a coupling time constant of 3.8 to 5.8 us over the four corners, and the project row on that figure failed. Low-range INL stayed at 0.61 to 1.11 % and the 5 ke- agreement at 0.31 to 1.29 % (0.62 to 1.18 % and 0.29 to 1.29 % without the fault), because the bias device saturates in the signal direction and its droop of I_SAT/C (8.6 mV/us at tt with the fault) shortens every pulse in proportion to its length. A bias device drawn ten times shorter carries less current in this kit (187 against 242 pA at tt, from the model bench on a copy of the extracted netlist with L 0.2 um), so it is no fault of the coupling. Neither slip can fail the INL or agreement rows while the channel still works, which is why the fault is aimed at the coupling's time constant, a requirement of the specification.
 
 ### Counter through OpenROAD
 
@@ -105,10 +110,6 @@ Each has a configuration of its own (`signoff/wrc_*.toml`, kind analog), and eac
 `make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Walk, DC margins, the hit rows and the settling hold at every crossing, while the threshold leaves 450 to 550 e- at four of them (420.8 to 596.6 e-) and sits at 450.1 e- at a fifth. The tables are in `doc/crossings.rst`, the four crossings are listed in `signoff/pending`, and three attempts at them, screened on the schematics, are in `doc/attempts/` (the best left the spread at 441.8 to 555.0 e- with tt scaled to 500 e-).
 
 The runs on b8c5bf8 and 1007d3f each took 40 minutes on 8 cores. signoff dispatches the benches in the order of the locked rows, and the channel and start-up benches, now about 300 and 340 us of simulated time with the counter's clock, are the longest.
-
-Every open item is listed in `signoff/pending`, every design failure met so far has a note in `doc/failures/`, and the attempts at missed rows are in `doc/attempts/`.
-
-rted the start-up bench 11 minutes in and took 39 minutes in all.
 
 Every open item is listed in `signoff/pending`, every design failure met so far has a note in `doc/failures/`, and the attempts at missed rows are in `doc/attempts/`.
 
