@@ -1,6 +1,6 @@
 # wradcount pixel channel
 
-wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It takes the charge of a single hit on a silicon sensor diode, fires a discriminator pulse whose width grows linearly with the charge, and counts that width in cycles of a 40 MHz clock into a 6-bit time-over-threshold (ToT) code with a hit flag. Two charge ranges are selected by a pin, 0.8 to 8 ke- and 4 to 40 ke-, with a threshold near 500 e- that needs no trim.
+wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It takes the charge of a single hit on a silicon sensor diode, fires a discriminator pulse whose width grows linearly with the charge, and counts that width in cycles of a 40 MHz clock into a 6-bit time-over-threshold (ToT) code with a hit flag. Two charge ranges are selected by a pin, 0.8 to 8 ke- and 4 to 40 ke-, with an untrimmed threshold near 500 e-.
 
 The channel is analog SPICE on the kit's 1.8 V devices and MIM capacitors: a capped PMOS reset steered by an NMOS pair, a current-reuse amplifier with a gain of about 20, a MIM coupling with a subthreshold bias device, a two-stage discriminator with a current-set threshold, and a mirror bias tree. The counter (`wrc_tot_counter`) is synthesisable SystemVerilog that also times the channel's settling after reset, enable and range changes.
 
@@ -44,7 +44,7 @@ The counter (`wrc_tot_counter`):
 
 A hit of charge Q pulls IN down by about Q/25 fF. The amplifier copies the drop to AOUT about 20 times larger, and the coupling passes it on to DIN. The reset recharges IN at a constant current I_RST, about 1.3 nA in the low range and 5.9 nA in the high range, so DIN falls back along a straight ramp and DOUT stays high for a time proportional to the charge above threshold, about 135 ns per ke- in the low range and 29.5 ns per ke- in the high range at typical. The counter counts the CLK cycles in which the synchronised DOUT is high, stops at 63, and sets HIT once the pulse has ended. A pulse shorter than one cycle still gives HIT, with a code of 0 or 1.
 
-The low range reads a code of about 8 at 800 e- and 51 at its 8 ke- top, the high range about 8 at 4 ke- and 53 at 40 ke-. Charges above the range top saturate at 63 with HIT set. A hit arriving while HIT is set is ignored, so the code must be read and CLEAR pulsed for one CLK cycle before the next hit counts.
+The low range reads a code of about 8 at 800 e- and 51 at its 8 ke- top, the high range about 8 at 4 ke- and 53 at 40 ke-. Charges well above the range top (20 ke- in the low range, 80 ke- in the high range) read 63 with HIT set. A hit arriving while HIT is set is ignored, so the code must be read and CLEAR pulsed for one CLK cycle before the next hit counts.
 
 ### Blanking
 
@@ -61,7 +61,7 @@ The long wait covers the recharge of IN at I_RST after power-up or a long EN low
 
 Test conditions, unless a row says otherwise: sensor of 20 fF with 100 pA of leakage, IBIAS of 100 nA through 10 GOhm, CLK at 40 MHz through 1 kOhm with 0.5 ns edges, charge delivered in 1 ns, DOUT loaded by one `sky130_fd_sc_hd__buf_2`, and the counter running in Icarus through ngspice's d_cosim. Min and max are taken over four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ss_hot (ss, 1.62 V, 70 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Typical is tt.
 
-Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8 on 2026-12-21. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "extracted". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
+Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8 on 2026-12-21, and a second whole run on commit 1007d3f gave the same figures. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "extracted". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
 
-The reset loop misses its 45 degree margin in the high range at every corner, and most at ff_hot with SETTLE high. No code in the whole-channel runs was wrong at any corner, but the row stays open. The threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (420.8 to 596.6 e-), because it follows the poly resistor's corner. Both are listed in `signoff/pending`.
+The reset loop misses its 45 degree margin in the high range at every corner, and most at ff_hot with SETTLE high. No code in the whole-channel runs was wrong at any corner, but the row stays open. The threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (420.8 to 596.6 e-), because it follows the poly resistor's corner. Both are listed in `signoff/pending`, each with three recorded attempts in `doc/attempts/`.
 
 The model was also compared with the transistors from 4 to 40 ke- in the high range at ss_cold (`make model-high`, run on 2026-12-21 on the sources of commit b8c5bf8 with the extracted blocks): the model's DOUT width was 1.35, 0.63, 1.10, 1.94 and 3.14% short at 4, 10, 20, 30 and 40 ke- (201.1 against 198.4 ns at 4 ke-, 1375.5 against 1332.3 ns at 40 ke-).
 
