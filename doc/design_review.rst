@@ -302,7 +302,7 @@ and discriminator extracted. The counter's waits were sized from the same bench.
        settle within 5 mV, while a RANGE change settles it within about 6 us.
      - serious
      - The counter waits 4000 cycles of SETTLE and 4400 of blanking after reset and EN rising,
-       and 500 and 800 after a RANGE change, so the channel bench and the start-up bench pay
-       the long wait only where the input node really slews.
+       and 500 and 800 after a RANGE change, so that only reset and EN rising, where the input
+       node really slews, pay the long wait.
      - ``settle`` in CI, project rows ``settle_long`` and ``settle_range``, ``make crossings``,
        and the ``startup`` row.
