@@ -275,7 +275,9 @@ Cases met while building the blanking
 These two cases were not found by reading. They came from ``benches/settle.sp``, which holds
 SETTLE from the bench for longer than needed and prints how long AOUT takes to settle after each
 event and where DIN sits once SETTLE falls, run at the four corners with the amplifier, coupling
-and discriminator extracted. The counter's waits were sized from the same bench.
+and discriminator extracted, first with the circuits of commit bd396ba (the figures of case 23)
+and then in the whole runs of ``.ci/run`` on b8c5bf8 and 1007d3f (those of case 24). The counter's
+waits were sized from the same bench.
 
 .. list-table::
    :header-rows: 1

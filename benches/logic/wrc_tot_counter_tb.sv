@@ -511,7 +511,8 @@ module wrc_tot_counter_tb;
 
   // Blanking from RST_N, EN and RANGE edges
   // SETTLE falls, and the catch opens, on CLK edge N + 1 after the pin edge,
-  // where N is SettleCycles or BlankCycles. The edge lands anywhere within a
+  // where N is SettleCycles or BlankCycles, or their RANGE counterparts after
+  // a RANGE edge. The edge lands anywhere within a
   // clock period ahead of the first synchroniser stage, so both are checked
   // to lie between N and N + 1 periods after it. After a RANGE edge SETTLE
   // rises within three periods.
