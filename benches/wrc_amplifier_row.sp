@@ -7,7 +7,7 @@ wradcount amplifier rise time at AOUT for a 2 ke- hit, low range, 100 pA
 .include pins.spice
 
 XBIAS ibias range en vb_amp vcasp vcasn vref_a vb_disc vb_thr vb_cpl vref_d isrc itail vdd 0 wrc_bias
-XAMP  in aout vb_amp vcasp vcasn vdd 0 wrc_amplifier
+XAMP  in aout vb_amp vcasp vcasn range vdd 0 wrc_amplifier
 XRST  in aout vref_a isrc itail vdd 0 wrc_reset
 XCPL  aout din vref_d vb_cpl settle vdd 0 wrc_coupling
 XDISC din vref_d vb_disc vb_thr en dout vdd 0 wrc_discriminator

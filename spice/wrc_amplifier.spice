@@ -1,5 +1,5 @@
 * wrc_amplifier: current-reuse voltage amplifier, A_V = -C1/C_F in the signal band
-.subckt wrc_amplifier IN AOUT VB_AMP VCASP VCASN VDD VSS
+.subckt wrc_amplifier IN AOUT VB_AMP VCASP VCASN RANGE VDD VSS
 
 * PMOS source and cascode, 40x the 100 nA bias unit (4 uA), long for less g_m and noise
 XMS  PS   VB_AMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
@@ -21,6 +21,13 @@ XMG  NS   GN    VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24
 * and GN stay light, and more gain would speed the reset loop and slow the amplifier
 XC1  NS   GN  sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6
 XCF  AOUT GN  sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
+
+* High range: a second feedback MIM switched in parallel, about 2.25 C_F in all, so A_V falls to
+* about 7.5 and the reset loop's gain falls with it. The switch sits on the GN side, where its
+* V_GS is about 1 V at 1.62 V; when off, FX floats near VSS behind a 0.9 fF junction, which
+* leaves AOUT's load and the low range's gain as they were.
+XCF2 AOUT FX  sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8
+XSWF FX   RANGE GN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DC path NS to GN, about 1 GOhm: XMR copies the diode XMRD at 1/160 of its W/L
 XMRS RG   VB_AMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

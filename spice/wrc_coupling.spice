@@ -18,16 +18,20 @@ xbias4 BIAS3 VB_CPL BIAS4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.
 xbias5 BIAS4 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * settle path
-* A small switch at DIN in series with a fixed long-channel resistor to VREF_D. The resistor's
-* gates sit on VDD, so its channel charge never moves and only the switch's own charge reaches
-* DIN when SETTLE falls: about 1 to 3 mV, where a stack switched as a whole gave 35 to 100 mV
-* that took about 100 us to recover through the bias device.
-* (resistor: four 17 um units, 2.1 MOhm at typical; 20 um units fail the model bin check at ss)
+* A small switch at DIN in series with eight copies of the bias replica's units, gates on VB_CPL,
+* so about 2.9 MOhm near VREF_D and up to the replica's 10 nA for larger steps. Their gates never
+* move, so only the switch's own charge reaches DIN when SETTLE falls. Long strong-inversion units
+* (four of L=17, gates on VDD) were tried first: their 240 fF of channel hung on DIN as an RC line,
+* which cost the reset loop 7 degrees with SETTLE high at ff and 70 C, whatever their length.
 * (switch: L=0.5 keeps its leakage at ff_hot well below the bias device's current)
 xsettle DIN SETTLE SETTLE0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsettle1 SETTLE0 VDD SETTLE1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsettle2 SETTLE1 VDD SETTLE2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsettle3 SETTLE2 VDD SETTLE3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsettle4 SETTLE3 VDD VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle1 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle2 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle3 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle4 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle5 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle6 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle7 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsettle8 SETTLE0 VB_CPL VREF_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends wrc_coupling

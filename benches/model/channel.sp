@@ -11,7 +11,7 @@ RBS   ibias 0 10G
 CSEN  in    0 20f
 
 XBIAS ibias range en vb_amp vcasp vcasn vref_a vb_disc vb_thr vb_cpl vref_d isrc itail vdd 0 wrc_bias
-XAMP  in aout vb_amp vcasp vcasn vdd 0 wrc_amplifier
+XAMP  in aout vb_amp vcasp vcasn range vdd 0 wrc_amplifier
 XRST  in aout vref_a isrc itail vdd 0 wrc_reset
 XCPL  aout din vref_d vb_cpl settle vdd 0 wrc_coupling
 XDISC din vref_d vb_disc vb_thr en dout vdd 0 wrc_discriminator
