@@ -33,4 +33,8 @@ XSWF FX   RANGE GN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=
 XMRS RG   VB_AMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRD RG   RG    NS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR  GN   RG    NS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* RG follows NS above the diode's pole, so that XMRD's channel noise mostly circulates in the diode
+* instead of reaching NS through XMR's gate capacitance to VSS (XMRD gave 12 e- of ENC at ff_hot)
+XCB  RG   NS  sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .ends

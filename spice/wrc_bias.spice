@@ -52,14 +52,17 @@ XCT  ITAIL VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XP2  VCASN VBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNC  VCASN VCASN GR  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XNG  GR    GR    VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XCN  VCASN VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* VCASN moves with the signal through the cascode's C_gs, so it is decoupled well below the
+* diode's own pole: 5 x 5 um left 5 % of the charge gain and 3 e- of ENC on this node
+XCN  VCASN VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * AOUT rest, a wide follower from VCASN sits about 0.15 V above the amplifier cascode's source.
 * Like the cascode it sits in its own p-well with its body on its source, so the two track.
 XNA  VDD  VCASN  VREF_A VREF_A sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNAS VREF_A NR   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 XOFV VREF_A ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR  VREF_A VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* The pair's IN-side gate, decoupled well below the reset loop's crossover
+XCR  VREF_A VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * PMOS cascode gate, a long diode for about 0.25 V across the amplifier's source
 XDP  VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
