@@ -26,6 +26,7 @@ VST   st_s  0 0
 RST   st_s  settle 1k
 
 * Hits at 0.3 and 2.3 us, and at 1.3 us a charge of the other sign that drives AOUT down.
+* The high range takes a large hit first, which clips AOUT, then a small one for its own gain.
 * Each trapezoid of 1 ns with 0.1 ns edges carries its charge over 0.9 ns.
 IQ in 0 pwl(0 0 0.3u 0 0.3001u {first*1.602e-19/0.9n} 0.3009u {first*1.602e-19/0.9n} 0.301u 0
 + 1.3u 0 1.3001u {second*1.602e-19/0.9n} 1.3009u {second*1.602e-19/0.9n} 1.301u 0
@@ -41,9 +42,9 @@ wrdata frontend_low.txt in aout din vref_d dout
 alterparam rng=1
 alterparam first=@FIRST_HIGH@
 alterparam second=0
-alterparam third=0
+alterparam third=@THIRD_HIGH@
 reset
-tran 0.1n 1.3u 0 0.5n
+tran 0.1n 3.5u 0 0.5n
 wrdata frontend_high.txt in aout din vref_d dout
 .endc
 .end

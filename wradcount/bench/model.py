@@ -26,7 +26,7 @@ CORES = 3
 BOLTZMANN = 1.380649e-23
 
 HIT = 0.3e-6
-FRONTEND_CHARGE = {"low": 2000, "second": -3000, "third": 5000, "high": 20000}
+FRONTEND_CHARGE = {"low": 2000, "second": -3000, "third": 5000, "high": 20000, "high_small": 4000}
 DIN_CHARGE = 2000
 RANGES = {"low": (800, 8000), "high": (4000, 40000)}
 SWEEP_POINTS = 25
@@ -35,9 +35,11 @@ HIGH_CHECK = (4000, 10000, 20000, 30000, 40000)
 BISECTION_STEPS = 12
 BISECTION = re.compile(r"^bisect (\S+) ([01])\s*$", re.M)
 LOW_FIT = ("gain", "tau", "swing_down", "creep_rate")
+HIGH_FIT = ("gain", "tau", "swing_up", "creep_rate")
 SMALL_OVERDRIVE = 0.010
 LARGE_OVERDRIVE = 0.200
 RAMP_START = 0.150
+HIGH_GAIN_GUESS = 0.45
 
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|no such command|unable to open|undefined parameter|"
@@ -160,9 +162,9 @@ def frontend(folder: Path, supply: float) -> dict:
         "c_in_rise": step_capacitance(low.scale, low.lookup("in"), HIT, FRONTEND_CHARGE["low"] * ELECTRON, 2e-9),
     }
 
-    # amplifier: the low range's record for gain, pole, lower swing and creep, then the high
-    # range's hit, which clips AOUT, for the upper swing and its own creep, then the low range
-    # once more with that swing
+    # amplifier: the low range's record for its gain, pole, lower swing and creep, then the high
+    # range's record, whose switched feedback capacitor gives it a gain and pole of its own and
+    # whose large hit clips AOUT for the upper swing, then the low range once more with that swing
     windows = {}
     for name, record in (("low", low), ("high", high)):
         rest = rest_level(record, "in"), rest_level(record, "aout")
@@ -173,10 +175,13 @@ def frontend(folder: Path, supply: float) -> dict:
     scale = thermal_voltage()
     guess = {"gain": 17.0, "tau": 40e-9, "swing_up": 0.5 * supply, "swing_down": 0.3, "creep_rate": 0.0}
     low_fit = model.fit_amplifier([windows["low"]], guess, scale, LOW_FIT)
-    high_fit = model.fit_amplifier([windows["high"]], low_fit, scale, ("swing_up", "creep_rate"))
+    high_guess = low_fit | {"gain": HIGH_GAIN_GUESS * low_fit["gain"]}
+    high_fit = model.fit_amplifier([windows["high"]], high_guess, scale, HIGH_FIT)
     low_fit = model.fit_amplifier([windows["low"]], low_fit | {"swing_up": high_fit["swing_up"]}, scale, LOW_FIT)
-    found |= {key: low_fit[key] for key in ("gain", "swing_up", "swing_down")}
-    found |= {"tau_amp": low_fit["tau"], "amp_misfit": low_fit["misfit"], "creep_scale": scale,
+    found |= {"swing_up": high_fit["swing_up"], "swing_down": low_fit["swing_down"]}
+    found |= {"gain_low": low_fit["gain"], "gain_high": high_fit["gain"],
+              "tau_amp_low": low_fit["tau"], "tau_amp_high": high_fit["tau"],
+              "amp_misfit": low_fit["misfit"], "creep_scale": scale,
               "creep_rate_low": low_fit["creep_rate"], "creep_rate_high": high_fit["creep_rate"],
               "amp_misfit_high": high_fit["misfit"]}
     found["aout_top"] = float(high.lookup("aout").max())
@@ -330,13 +335,18 @@ def range_parameters(front, resets, couple, disc, v_thr, supply, name) -> dict:
         "in_rest": front["in_rest"], "aout_rest": front["aout_rest"], "din_rest": front["din_rest"], "vdd": supply,
         "c_in": front[f"c_in_ramp_{name}"], "i_rst": law["i_rst"], "v_knee": law["v_knee"], "tau_rst": law["tau_rst"],
         "g_src": law["g_src"], "i_rev": law["i_rev"], "v_rev": law["v_rev"],
-        "gain": front["gain"], "tau_amp": front["tau_amp"],
+        "gain": front[f"gain_{name}"], "tau_amp": front[f"tau_amp_{name}"],
         "swing_up": front["swing_up"], "swing_down": front["swing_down"],
         "creep_rate": front[f"creep_rate_{name}"], "creep_scale": front["creep_scale"],
         "c_cpl": couple["ratio"] * couple["c_total"], "c_din": (1 - couple["ratio"]) * couple["c_total"],
         "i_sat": couple["i_sat"], "v_cpl": couple["v_cpl"],
         "v_thr": v_thr, "v_od": disc["v_od"], "tau_rise": disc["tau_rise"], "tau_fall": disc[f"tau_fall_{name}"],
     }
+
+
+def rest_levels(parameters: dict) -> dict:
+    return {"IN_REST": f"{parameters['in_rest']:.6g}", "AOUT_REST": f"{parameters['aout_rest']:.6g}",
+            "DIN_REST": f"{parameters['din_rest']:.6g}"}
 
 
 def run_length(charge: float, current: float) -> float:
@@ -362,7 +372,8 @@ def characterise(folder: Path, files: dict, supply: float, extra: list[Path]) ->
     stage = [
         write_deck(folder, "frontend.sp", "frontend.sp", files | {
             "FIRST_LOW": FRONTEND_CHARGE["low"], "SECOND_LOW": FRONTEND_CHARGE["second"],
-            "THIRD_LOW": FRONTEND_CHARGE["third"], "FIRST_HIGH": FRONTEND_CHARGE["high"]}),
+            "THIRD_LOW": FRONTEND_CHARGE["third"], "FIRST_HIGH": FRONTEND_CHARGE["high"],
+            "THIRD_HIGH": FRONTEND_CHARGE["high_small"]}),
         write_deck(folder, "coupling.sp", "coupling.sp", files | {"CHARGE_DIN": f"{DIN_CHARGE * ELECTRON:.6g}"}),
         write_deck(folder, "discriminator_trip.sp", "discriminator_trip.sp", files),
     ]
@@ -399,15 +410,15 @@ def run_model(folder: Path, osdi: Path, parameters: dict, charges: dict[str, lis
         runs = [({"charge": charge}, run_length(charge, parameters[name]["i_rst"]), f"model_{name}_{index:02d}.txt")
                 for index, charge in enumerate(values)]
         files[name] = [output for _, _, output in runs]
-        decks.append(write_deck(folder, "model.sp", f"model_{name}.sp", {
+        decks.append(write_deck(folder, "model.sp", f"model_{name}.sp", rest_levels(parameters[name]) | {
             "OSDI": osdi, "MODEL": model_card(parameters[name]),
             "RUNS": transient_runs(runs, "in aout din dout", "0.2n", "1n")}))
     run_all(decks)
     return {name: widths(folder, files[name], supply) for name in charges}
 
 
-def model_threshold(folder: Path, osdi: Path, parameters: dict, supply: float) -> float:
-    deck = write_deck(folder, "model_threshold.sp", "model_threshold.sp", {
+def model_threshold(folder: Path, osdi: Path, parameters: dict, supply: float, name: str) -> float:
+    deck = write_deck(folder, "model_threshold.sp", f"model_threshold_{name}.sp", rest_levels(parameters) | {
         "OSDI": osdi, "MODEL": model_card(parameters), "HALF": f"{supply / 2:.6g}"})
     record = [(float(charge), fired == "1") for charge, fired in BISECTION.findall(run_deck(deck))]
     if len(record) != BISECTION_STEPS:
@@ -429,8 +440,10 @@ def print_parameters(found: dict) -> None:
         ("c_in_rise_ff", front["c_in_rise"] * 1e15),
         ("c_in_ramp_low_ff", front["c_in_ramp_low"] * 1e15),
         ("c_in_ramp_high_ff", front["c_in_ramp_high"] * 1e15),
-        ("gain_v_per_v", front["gain"]),
-        ("amp_pole_ns", front["tau_amp"] * 1e9),
+        ("gain_low_v_per_v", front["gain_low"]),
+        ("gain_high_v_per_v", front["gain_high"]),
+        ("amp_pole_low_ns", front["tau_amp_low"] * 1e9),
+        ("amp_pole_high_ns", front["tau_amp_high"] * 1e9),
         ("amp_misfit_low_mv", front["amp_misfit"] * 1e3),
         ("amp_misfit_high_mv", front["amp_misfit_high"] * 1e3),
         ("aout_swing_up_mv", front["swing_up"] * 1e3),
@@ -460,7 +473,9 @@ def print_parameters(found: dict) -> None:
         ("din_capacitance_ff", couple["c_total"] * 1e15),
         ("threshold_din_mv", found["trip"] * 1e3),
         ("threshold_e", found["v_thr"] * found["parameters"]["low"]["c_in"]
-         / (couple["ratio"] * front["gain"] * ELECTRON)),
+         / (couple["ratio"] * front["gain_low"] * ELECTRON)),
+        ("threshold_high_e", found["v_thr"] * found["parameters"]["high"]["c_in"]
+         / (couple["ratio"] * front["gain_high"] * ELECTRON)),
         ("disc_overdrive_scale_mv", disc["v_od"] * 1e3),
         ("disc_rise_tau_ns", disc["tau_rise"] * 1e9),
         ("disc_fall_tau_low_ns", disc["tau_fall_low"] * 1e9),
@@ -526,7 +541,8 @@ def main(arguments=None) -> int:
         post.print_figure(f"inl_{name}_pct", inl)
         post.print_figure(f"tot_slope_{name}_ns_per_ke", slope * 1e12)
         post.print_figure(f"model_tot_top_{name}_ns", tots[name][-1] * 1e9)
-    post.print_figure("model_threshold_e", model_threshold(folder, osdi, found["parameters"]["low"], supply))
+    post.print_figure("model_threshold_e", model_threshold(folder, osdi, found["parameters"]["low"], supply, "low"))
+    post.print_figure("model_threshold_high_e", model_threshold(folder, osdi, found["parameters"]["high"], supply, "high"))
     modelled = tots["low"][charges["low"].index(REFERENCE_CHARGE)]
     post.print_figure("tot_5ke_ns", transistor[0] * 1e9)
     post.print_figure("model_tot_5ke_ns", modelled * 1e9)
