@@ -34,7 +34,7 @@ benches/channel_events.spice: benches/channel_schedule.txt benches/make_channel_
 layout: $(LAYOUTS)
 
 # Magic runs the drawing script in build/layout, where the script writes its GDS
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1

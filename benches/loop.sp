@@ -26,6 +26,9 @@ set num_threads=1
 let supply = @vdd[dc]
 let worst = 360
 let range_worst = unitvec(2) * 360
+* Crossover in MHz and margin of each case, at index 2 * range + settle
+let unity_case = unitvec(4) * 0
+let margin_case = unitvec(4) * 0
 foreach rangeval 0 1
   foreach settleval 0 1
     alter @vrg[dc] = $rangeval * supply
@@ -53,6 +56,8 @@ foreach rangeval 0 1
       let margin = margin + 360
     end
     echo "range $rangeval settle $settleval unity $&funity margin $&margin"
+    let unity_case[2 * $rangeval + $settleval] = funity / 1e6
+    let margin_case[2 * $rangeval + $settleval] = margin
     if margin < worst
       let worst = margin
     end
@@ -66,5 +71,22 @@ let high_deg = range_worst[1]
 echo "phase_margin_low_deg = $&low_deg"
 echo "phase_margin_high_deg = $&high_deg"
 echo "phase_margin_deg = $&worst"
+
+let unity_ll = unity_case[0]
+let unity_lh = unity_case[1]
+let unity_hl = unity_case[2]
+let unity_hh = unity_case[3]
+let margin_ll = margin_case[0]
+let margin_lh = margin_case[1]
+let margin_hl = margin_case[2]
+let margin_hh = margin_case[3]
+echo "unity_low_settle_low_mhz = $&unity_ll"
+echo "unity_low_settle_high_mhz = $&unity_lh"
+echo "unity_high_settle_low_mhz = $&unity_hl"
+echo "unity_high_settle_high_mhz = $&unity_hh"
+echo "margin_low_settle_low_deg = $&margin_ll"
+echo "margin_low_settle_high_deg = $&margin_lh"
+echo "margin_high_settle_low_deg = $&margin_hl"
+echo "margin_high_settle_high_deg = $&margin_hh"
 .endc
 .end

@@ -1,4 +1,4 @@
-wradcount noise at DIN, low range, 100 pA
+wradcount noise at DIN, low and high range, 100 pA
 .include ../spice/wrc_channel.spice
 .param ileak=100p rng=0 qref=500
 .include pins.spice
@@ -25,12 +25,28 @@ set wr_singlescale
 set wr_vecnames
 noise v(xch.din) iq dec 20 100 1g 1
 setplot noise1
-let reset2 = onoise.m.xch.xrst.xmsrc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xrst.xmpi.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt.msky130_fd_pr__nfet_01v8^2
+let reset2 = onoise.m.xch.xrst.xmsrc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xrst.xmpi.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt3.msky130_fd_pr__nfet_01v8^2
 let reset_density = sqrt(reset2)
 wrdata noise.txt onoise_spectrum reset_density
 wrdata noise_devices.txt all
 save v(xch.din)
 tran 0.2n 4u
 wrdata pulse.txt v(xch.din)
+
+* High range
+* Its hit is 2000 e-, which puts the peak at DIN (about 75 mV) well above the noise while the
+* steering pair stays linear. At tt its gain per electron varied by 2% from 250 e- to 4 ke-.
+alterparam rng = 1
+alterparam qref = 2000
+reset
+noise v(xch.din) iq dec 20 100 1g 1
+* The spectrum is the plot before the integrated noise, whose name depends on the plots made so far
+setplot previous
+let reset2 = onoise.m.xch.xrst.xmsrc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xrst.xmpi.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmps2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xrst.xmt3.msky130_fd_pr__nfet_01v8^2
+let reset_density = sqrt(reset2)
+wrdata noise_high.txt onoise_spectrum reset_density
+wrdata noise_high_devices.txt all
+tran 0.2n 4u
+wrdata pulse_high.txt v(xch.din)
 .endc
 .end

@@ -20,6 +20,10 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(str(png), 640, 480)
+
+# 640 px wide, and as high as the block's shape needs
+bounds = view.active_cellview().cell.dbbox()
+height = min(480, max(160, round(640 * 1.1 * bounds.height() / bounds.width())))
+view.save_image(str(png), 640, height)
 if not png.is_file() or png.stat().st_size == 0:
     raise SystemExit(f"{png}: not written")

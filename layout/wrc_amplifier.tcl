@@ -9,63 +9,20 @@ set XMG  {w 12   l 0.5 fingers 2}
 set XMRS {w 0.42 l 8   fingers 1}
 set XMRD {w 4    l 1   fingers 1}
 set XMR  {w 0.5  l 20  fingers 1}
+set XSWF {w 0.42 l 0.5 fingers 1}
 set XC1  {w 6.6  l 6.6}
 set XCF  {w 1.5  l 1.5}
+set XCF2 {w 1.8  l 1.8}
+set XCB  {w 5    l 5}
 
 set top wrc_amplifier
 
-# Drawing helpers
-
-proc snap5 {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snap5 [expr {min($x1, $x2)}]]
-    set xb [snap5 [expr {max($x1, $x2)}]]
-    set ya [snap5 [expr {min($y1, $y2)}]]
-    set yb [snap5 [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc pad {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-# Metal 1 pads run along the contact column and metal 2 pads along the strap
-proc via1 {x y} {
-    pad m1 $x $y 0.13 0.16
-    pad m2 $x $y 0.16 0.13
-    pad via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    pad m2 $x $y 0.185 0.14
-    pad m3 $x $y 0.25 0.25
-    pad via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    pad m3 $x $y 0.25 0.25
-    pad m4 $x $y 0.25 0.25
-    pad via3 $x $y 0.16 0.16
-}
-
-proc hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Bounding box in um of one layer's paint inside a window of the edit cell,
 # empty when the window holds none
 proc probe {layer x1 y1 x2 y2} {
-    box values [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
+    box values [coord $x1]um [coord $y1]um [coord $x2]um [coord $y2]um
     select clear
     select area $layer
     set found [lindex [what -list] 0]
@@ -99,8 +56,9 @@ proc build {name generator params} {
     set data [dict create]
     if {[string match *cap_mim* $generator]} {
         lassign [probe m3 -50 -50 50 50] x1 y1 x2 y2
-        lassign [probe capm -50 -50 50 50] - - capm_x2 -
+        lassign [probe capm -50 -50 50 50] capm_x1 capm_y1 capm_x2 capm_y2
         dict set data m3 [list $x1 $y1 $x2 $y2]
+        dict set data capm [list $capm_x1 $capm_y1 $capm_x2 $capm_y2]
         dict set data top_plate [probe m4 $x1 $y1 $capm_x2 $y2]
         dict set data bottom_contact [probe m4 [expr {$capm_x2 + 0.1}] $y1 $x2 $y2]
         set geometry($name) $data
@@ -132,23 +90,31 @@ proc build {name generator params} {
     set geometry($name) $data
 }
 
-# Places a device cell with its origin at (x, y) and records its geometry
-# in top-cell coordinates under the schematic's device name
-proc place {device cell x y} {
+# Places a device cell with its origin at (x, y), mirrored left to right if
+# asked, and records its geometry in top-cell coordinates under the
+# schematic's device name
+proc place {device cell x y {mirrored 0}} {
     global geometry placed
-    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
-    getcell $cell child 0 0
-    set x [snap5 $x]
-    set y [snap5 $y]
+    box values [coord $x]um [coord $y]um [coord $x]um [coord $y]um
+    if {$mirrored} {
+        getcell $cell h child 0 0
+        set sign -1
+    } else {
+        getcell $cell child 0 0
+        set sign 1
+    }
+    set x [coord $x]
+    set y [coord $y]
     set data [dict create]
     dict for {key value} $geometry($cell) {
         switch $key {
-            columns {dict set data $key [lmap column $value {expr {$column + $x}}]}
+            columns {dict set data $key [lmap column $value {expr {$x + $sign * $column}}]}
             column_y {dict set data $key [lmap edge $value {expr {$edge + $y}}]}
             default {
                 if {[llength $value] == 4} {
                     lassign $value x1 y1 x2 y2
-                    set value [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+                    set value [list [expr {$x + min($sign * $x1, $sign * $x2)}] [expr {$y1 + $y}] \
+                        [expr {$x + max($sign * $x1, $sign * $x2)}] [expr {$y2 + $y}]]
                 }
                 dict set data $key $value
             }
@@ -211,7 +177,7 @@ proc strap {device parity x_end {y ""}} {
     }
     set x_min [expr {min([tcl::mathfunc::min {*}$xs] - 0.16, $x_end)}]
     set x_max [expr {max([tcl::mathfunc::max {*}$xs] + 0.16, $x_end)}]
-    hline m2 $x_min $x_max $y 0.26
+    hwire m2 $y $x_min $x_max 0.26
     return $y
 }
 
@@ -230,7 +196,7 @@ proc gate {device x_end} {
 
     # interleaved contacts of short fingers meet outside the ring
     if {[llength $rows] == 2} {
-        vline m1 $x_end [lindex $rows 1] [lindex $rows 0] 0.3
+        vwire m1 $x_end [lindex $rows 1] [lindex $rows 0] 0.3
     }
     return [lindex $rows 0]
 }
@@ -240,17 +206,6 @@ proc row_center {device} {
     global placed
     lassign [dict get $placed($device) gate_top] x1 - x2 -
     return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc port_label {name layer x y index} {
-    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make $index
-}
-
-proc net_label {name layer x y} {
-    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
-    label $name FreeSans 0.2um 0 0 0 c $layer
 }
 
 # Generator parameters
@@ -282,10 +237,17 @@ build ${top}_xmf sky130_fd_pr__nfet_01v8 [mos $XMF {viagr 100}]
 build ${top}_xmg sky130_fd_pr__nfet_01v8 [mos $XMG {viagr 100 viadrn +40 viasrc +40}]
 build ${top}_xmrd sky130_fd_pr__nfet_01v8 [mos $XMRD {viagb 100}]
 build ${top}_xmr sky130_fd_pr__nfet_01v8 [mos $XMR {viagb 100}]
+
+# The switch's ring has no metal 1, so RANGE and GN leave across it, and it
+# reaches VSS through the gain device's ring.
+build ${top}_xswf sky130_fd_pr__nfet_01v8 [mos $XSWF {viagr 0}]
+
 # The generator's check raises a MIM under 2 um to 2 um, so its minimum is
 # lowered to the 1 um of capm.1 to keep XCF at the schematic's size.
 build ${top}_xc1 sky130_fd_pr__cap_mim_m3_1 [dict merge $XC1 {wmin 1.0 lmin 1.0}]
 build ${top}_xcf sky130_fd_pr__cap_mim_m3_1 [dict merge $XCF {wmin 1.0 lmin 1.0}]
+build ${top}_xcf2 sky130_fd_pr__cap_mim_m3_1 [dict merge $XCF2 {wmin 1.0 lmin 1.0}]
+build ${top}_xcb sky130_fd_pr__cap_mim_m3_1 $XCB
 
 load $top -silent
 units internal
@@ -318,7 +280,7 @@ foreach device [concat $source_rows XMRS] {
 }
 set x_ps [expr {$left_right + 0.6}]
 
-# Capacitors, cascode pair and follower
+# Capacitors, switch, cascode pair and follower
 
 # XC1 sits beside the far end of XMR with nothing of another net under or
 # over either plate. XCF stands on top of it, so the two bottom plates (GN)
@@ -327,19 +289,38 @@ set x_ps [expr {$left_right + 0.6}]
 lassign [dict get $geometry(${top}_xc1) m3] c1_x1 c1_y1 c1_x2 c1_y2
 lassign [dict get $geometry(${top}_xcf) m3] cf_x1 cf_y1 cf_x2 cf_y2
 lassign [dict get $geometry(${top}_xcf) top_plate] cft_x1 - cft_x2 -
+lassign [dict get $geometry(${top}_xcf2) m3] cf2_x1 cf2_y1 cf2_x2 cf2_y2
+lassign [dict get $geometry(${top}_xcf2) capm] cf2_capm_x1
+lassign [dict get $geometry(${top}_xmcp) ring] cp_x1 - cp_x2 -
 set x_c1 [expr {max($x_ps + 1.5, [ring_edge XMR e] + 0.8)}]
 set y_c1 [expr {$nmos_bottom + 1.0}]
 place XC1 ${top}_xc1 {*}[origin_for ${top}_xc1 m3 lower_left $x_c1 $y_c1]
 
-# The joined plates still count as two for capm.2b, so the capm gap is
-# kept above 1.2 um plus twice 0.14 um.
-set capm_gap 1.5
+# gain device east of XC1, level with XMR
+place XMG ${top}_xmg {*}[origin_for ${top}_xmg ring lower_left [expr {$x_c1 + ($c1_x2 - $c1_x1) + 1.0 + 0.18}] $nmos_bottom]
+
+# The switch stands on the gain device, its GN column over the end of the
+# gain device's gate row.
+lassign [dict get $placed(XMG) gate_top] - - g_row_x2 -
+lassign [dict get $geometry(${top}_xswf) ring] - sw_y1
+set x_sw_gn [expr {$g_row_x2 - 0.115}]
+set x_sw [expr {$x_sw_gn - [lindex [dict get $geometry(${top}_xswf) columns] 1]}]
+place XSWF ${top}_xswf $x_sw [expr {[ring XMG n] + 0.085 + 0.4 - $sw_y1}]
+
+# XCF2's bottom plate (FX) is metal 3 of another net beside XCF and above
+# XC1, so the capm of each keeps 1.34 um from the other's plate (capm.11).
+# XCF is mirrored, which turns its bottom-plate contact to the west and its
+# top plate toward XCF2's, and the contact end of XCF2 lies over the switch.
+set capm_gap 1.7
 set y_cf [expr {$y_c1 + ($c1_y2 - $c1_y1) - 0.4 + $capm_gap}]
-set y_devices [expr {$y_cf + ($cf_y2 - $cf_y1) + 0.8}]
+set y_devices [expr {$y_cf + max($cf_y2 - $cf_y1, $cf2_y2 - $cf2_y1) + 0.8}]
+set x_aout [expr {$x_c1 + 0.18 + ($cp_x2 - $cp_x1) + 0.18 + 0.05}]
+place XCF ${top}_xcf [expr {$x_aout + ($cft_x1 + $cft_x2) / 2.0}] [expr {$y_cf - $cf_y1}] 1
+set x_fx [lindex [dict get $placed(XSWF) columns] 0]
+lassign [dict get $placed(XCF) m3] - - f_x2 -
+set x_cf2 [expr {max($f_x2 + 1.4 - $cf2_capm_x1, $x_fx + 0.2 - $cf2_x2)}]
+place XCF2 ${top}_xcf2 $x_cf2 [expr {$y_cf - $cf2_y1}]
 place XMCP ${top}_xmcp {*}[origin_for ${top}_xmcp ring lower_left [expr {$x_c1 + 0.18}] [expr {$y_devices + 0.18}]]
-set x_aout [expr {[ring_edge XMCP e] + 0.05}]
-set x_cf [expr {$x_aout - ($cft_x1 + $cft_x2) / 2.0}]
-place XCF ${top}_xcf $x_cf [expr {$y_cf - $cf_y1}]
 
 # deep n-well east of XMCP, XMCN in its west p-well and XMF in its east one
 set dnwell_x1 [expr {[ring_edge XMCP e] + 0.1}]
@@ -355,14 +336,17 @@ set dnwell_x2 [expr {$east_well_x2 + 1.03}]
 set dnwell_y1 [expr {$well_y1 - 1.03}]
 set dnwell_y2 [expr {$well_y2 + 1.03}]
 
-# gain device east of XC1, level with XMR
-place XMG ${top}_xmg {*}[origin_for ${top}_xmg ring lower_left [expr {$x_c1 + ($c1_x2 - $c1_x1) + 1.0 + 0.18}] $nmos_bottom]
-
 set x_ns [expr {max([ring_edge XMG e], $dnwell_x2 + 0.4) + 0.6}]
 set rail_vdd [expr {[ring_edge XMRS n] + 0.4}]
 set rail_vss [expr {min([ring_edge XMG s], [ring_edge XMRD s], [ring_edge XMR s]) - 0.4}]
 set x_left -2.0
 set x_right [expr {$x_ns + 0.6}]
+
+# XCB fills the corner above the follower, under the VDD rail. The NS line
+# comes up into its plate from below, and RG reaches its top plate in metal 4
+# from the top of the RG line.
+lassign [dict get $geometry(${top}_xcb) m3] cb_x1 cb_y1 cb_x2 cb_y2
+place XCB ${top}_xcb [expr {$x_ns + 0.2 - $cb_x2}] [expr {$rail_vdd + 0.6 - $cb_y2}]
 
 # Wells
 
@@ -373,14 +357,14 @@ rect nwell [ring_edge XMCP w] [expr {$dnwell_y1 - 0.4}] [expr {$dnwell_x2 + 0.4}
 
 # the isolated p-wells are the deep n-well less its ring and the strip between them
 foreach {x1 x2} [list $west_well_x1 $west_well_x2 $east_well_x1 $east_well_x2] {
-    box values [snap5 $x1]um [snap5 $well_y1]um [snap5 $x2]um [snap5 $well_y2]um
+    box values [coord $x1]um [coord $well_y1]um [coord $x2]um [coord $well_y2]um
     erase nwell
 }
 
 # Supply rails
 
-hline m1 $x_left $x_right [expr {$rail_vdd + 0.3}] 0.6
-hline m1 $x_left $x_right [expr {$rail_vss - 0.3}] 0.6
+hwire m1 [expr {$rail_vdd + 0.3}] $x_left $x_right 0.6
+hwire m1 [expr {$rail_vss - 0.3}] $x_left $x_right 0.6
 set y_ns_rail [expr {$rail_vss - 0.3}]
 
 # Source rows and VB_AMP
@@ -397,7 +381,7 @@ foreach device $source_rows {
     via2 $x_ps $y
     lappend ps_rows $y
 }
-vline m1 $x_vdd [ring XMS_0 s] [expr {$rail_vdd + 0.3}] 0.3
+vwire m1 $x_vdd [ring XMS_0 s] [expr {$rail_vdd + 0.3}] 0.3
 
 # XMRS feeds RG
 set y_rs_gate [gate XMRS $x_bias]
@@ -405,8 +389,8 @@ set y_rs_rg [strap XMRS 0 $x_rg]
 via2 $x_rg $y_rs_rg
 via1 $x_vdd [strap XMRS 1 $x_vdd]
 lassign [dict get $placed(XMRS) ring] rs_x1 - rs_x2 -
-vline m1 [expr {($rs_x1 + $rs_x2) / 2.0}] [ring XMRS n] [expr {$rail_vdd + 0.3}] 0.3
-vline m1 $x_bias [expr {[tcl::mathfunc::min {*}$gate_rows] - 0.115}] [expr {$y_rs_gate + 0.115}] 0.3
+vwire m1 [expr {($rs_x1 + $rs_x2) / 2.0}] [ring XMRS n] [expr {$rail_vdd + 0.3}] 0.3
+vwire m1 $x_bias [expr {[tcl::mathfunc::min {*}$gate_rows] - 0.115}] [expr {$y_rs_gate + 0.115}] 0.3
 
 # Cascode pair and AOUT
 
@@ -415,15 +399,16 @@ set y_cp_ps [strap XMCP 0 $x_ps]
 via2 $x_ps $y_cp_ps
 set y_aout [strap XMCP 1 $x_aout]
 lassign [dict get $placed(XMCP) ring] cp_x1 - cp_x2 -
-vline m1 [expr {($cp_x1 + $cp_x2) / 2.0}] [ring XMCP n] [expr {$rail_vdd + 0.3}] 0.3
+vwire m1 [expr {($cp_x1 + $cp_x2) / 2.0}] [ring XMCP n] [expr {$rail_vdd + 0.3}] 0.3
 
 set y_vcasn [gate XMCN [row_center XMCN]]
 strap XMCN 1 $x_aout $y_aout
-via2 $x_aout $y_aout
-via3 $x_aout $y_aout
+stack $x_aout $y_aout 2 4
 
-lassign [dict get $placed(XCF) top_plate] - - - cft_y2
-vline m4 $x_aout [expr {$cft_y2 - 0.2}] $y_aout 0.4
+lassign [dict get $placed(XCF) top_plate] - cft_y1 cft_x2 cft_y2
+vwire m4 $x_aout [expr {$cft_y2 - 0.2}] $y_aout 0.4
+lassign [dict get $placed(XCF2) top_plate] cf2t_x1
+hwire m4 [expr {($cft_y1 + $cft_y2) / 2.0}] [expr {$cft_x2 - 0.2}] [expr {$cf2t_x1 + 0.2}] 0.4
 
 # Follower and Y
 
@@ -432,7 +417,7 @@ set y_cn_y [strap XMCN 0 $x_y]
 via1 [ring XMCN e] $y_cn_y
 set y_in [gate XMF [expr {[row_center XMF] + 0.3}]]
 set y_f_y [strap XMF 0 $x_y [strap_y XMF 1]]
-vline m2 $x_y $y_f_y $y_cn_y 0.26
+vwire m2 $x_y $y_f_y $y_cn_y 0.26
 set y_f_ns [strap XMF 1 $x_ns [strap_y XMF 0]]
 via1 [ring XMF e] $y_f_ns
 via2 $x_ns $y_f_ns
@@ -441,13 +426,34 @@ via2 $x_ns $y_f_ns
 
 set x_c1_via [expr {$x_c1 + ($c1_x2 - $c1_x1) - 1.1}]
 set y_gn_gate [gate XMG $x_c1_via]
-via1 $x_c1_via $y_gn_gate
-via2 $x_c1_via $y_gn_gate
+stack $x_c1_via $y_gn_gate 1 3
 set y_g_vss [strap_y XMG 1]
 via1 [ring XMG e] [strap XMG 0 [ring XMG e] $y_g_vss]
 set y_g_ns [strap XMG 1 $x_ns [expr {$y_g_vss + 0.6}]]
 via2 $x_ns $y_g_ns
-vline m1 [ring XMG e] [expr {$rail_vss - 0.3}] [ring XMG n] 0.3
+vwire m1 [ring XMG e] [expr {$rail_vss - 0.3}] [ring XMG n] 0.3
+
+# Range switch
+
+# GN drops straight onto the gain device's gate row, and the switch's ring
+# joins the gain device's ring in local interconnect at its far corner.
+lassign [dict get $placed(XSWF) column_y] sw_col_y1 sw_col_y2
+vwire m1 $x_sw_gn $y_gn_gate [expr {$sw_col_y1 + 0.1}] 0.23
+lassign [dict get $placed(XSWF) ring] sw_x1
+rect li $sw_x1 [ring XMG n] [expr {$sw_x1 + 0.4}] [ring XSWF s]
+
+# FX rises from the drain column into XCF2's plate above it
+set y_fx [expr {($sw_col_y1 + $sw_col_y2) / 2.0}]
+stack $x_fx $y_fx 1 3
+lassign [dict get $placed(XCF2) m3] - cf2_plate_y1 - -
+vwire m3 $x_fx [expr {$y_fx - 0.2}] [expr {$cf2_plate_y1 + 0.05}] 0.4
+
+# RANGE leaves over the top of the ring and runs east, away from GN and IN
+lassign [dict get $placed(XSWF) gate_top] range_x1 range_y1 range_x2 -
+set x_range [expr {($range_x1 + $range_x2) / 2.0}]
+set y_range [expr {[ring XSWF n] + 0.5}]
+vwire m1 $x_range $range_y1 [expr {$y_range + 0.115}] 0.23
+hwire m1 $y_range [expr {$x_range - 0.115}] $x_right 0.23
 
 # Pseudo-resistor: XMRD is a diode on RG, XMR runs from NS to GN
 
@@ -456,31 +462,29 @@ via1 [ring XMR w] $y_rg
 set x_rd0 [lindex [dict get $placed(XMRD) columns] 0]
 set x_rd1 [lindex [dict get $placed(XMRD) columns] 1]
 set y_rd_gate [gate XMRD $x_rd0]
-vline m1 $x_rd0 [lindex [dict get $placed(XMRD) column_y] 1] $y_rd_gate 0.23
+vwire m1 $x_rd0 [lindex [dict get $placed(XMRD) column_y] 1] $y_rd_gate 0.23
 via1 $x_rd0 $y_rg
-hline m2 $x_rg [ring XMR w] $y_rg 0.26
+hwire m2 $y_rg $x_rg [ring XMR w] 0.26
 via2 $x_rg $y_rg
-vline m3 $x_rg [expr {$y_rg - 0.2}] [expr {$y_rs_rg + 0.2}] 0.4
+vwire m3 $x_rg [expr {$y_rg - 0.2}] [expr {$y_rs_rg + 0.2}] 0.4
 
 set x_r0 [lindex [dict get $placed(XMR) columns] 0]
 set x_r1 [lindex [dict get $placed(XMR) columns] 1]
 set y_r_ns [strap XMR 0 $x_rd1]
 via1 $x_rd1 $y_r_ns
-via2 $x_r0 $y_r_ns
-via3 $x_r0 $y_r_ns
-vline m4 $x_r0 $y_ns_rail $y_r_ns 0.4
+stack $x_r0 $y_r_ns 2 4
+vwire m4 $x_r0 $y_ns_rail $y_r_ns 0.4
 foreach device {XMRD XMR} {
     lassign [dict get $placed($device) ring] x1 - x2 -
-    vline m1 [expr {($x1 + $x2) / 2.0}] [expr {$rail_vss - 0.3}] [ring $device s] 0.3
+    vwire m1 [expr {($x1 + $x2) / 2.0}] [expr {$rail_vss - 0.3}] [ring $device s] 0.3
 }
 
 # XMR drain to the west edge of XC1's bottom plate
 lassign [dict get $placed(XMR) column_y] r_y1 r_y2
 set y_r_gn [expr {($r_y1 + $r_y2) / 2.0}]
 set x_gn [expr {$x_c1 - 0.35}]
-hline m1 $x_r1 $x_gn $y_r_gn 0.26
-via1 $x_gn $y_r_gn
-via2 $x_gn $y_r_gn
+hwire m1 $y_r_gn $x_r1 $x_gn 0.26
+stack $x_gn $y_r_gn 1 3
 rect m3 [expr {$x_gn - 0.25}] [expr {$y_r_gn - 0.25}] [expr {$x_c1 + 0.1}] [expr {max($y_r_gn + 0.25, $y_c1 + 0.5)}]
 
 # Bottom plates joined across the capm gap
@@ -492,29 +496,37 @@ rect m3 $f_x1 [expr {$c_y2 - 0.05}] $f_x2 [expr {$f_y1 + 0.05}]
 # which comes up the east edge to XMG and XMF
 lassign [dict get $placed(XC1) top_plate] t_x1 t_y1 t_x2 -
 set x_c1_ns [expr {($t_x1 + $t_x2) / 2.0}]
-vline m4 $x_c1_ns $y_ns_rail [expr {$t_y1 + 0.2}] 0.4
-hline m4 [expr {$x_r0 - 0.2}] [expr {$x_ns + 0.25}] $y_ns_rail 0.4
+vwire m4 $x_c1_ns $y_ns_rail [expr {$t_y1 + 0.2}] 0.4
+hwire m4 $y_ns_rail [expr {$x_r0 - 0.2}] [expr {$x_ns + 0.25}] 0.4
 via3 $x_ns $y_ns_rail
-vline m3 $x_ns $y_ns_rail [expr {$y_f_ns + 0.2}] 0.4
+lassign [dict get $placed(XCB) m3] - cb_plate_y1 - -
+vwire m3 $x_ns $y_ns_rail [expr {$cb_plate_y1 + 0.3}] 0.4
+
+# RG line's top to XCB's top plate
+via3 $x_rg $y_rs_rg
+lassign [dict get $placed(XCB) top_plate] cbt_x1
+hwire m4 $y_rs_rg [expr {$x_rg - 0.2}] [expr {$cbt_x1 + 0.3}] 0.4
 
 # PS line
 set ps_ends [concat $ps_rows $y_cp_ps]
-vline m3 $x_ps [expr {[tcl::mathfunc::min {*}$ps_ends] - 0.2}] [expr {[tcl::mathfunc::max {*}$ps_ends] + 0.2}] 0.4
+vwire m3 $x_ps [expr {[tcl::mathfunc::min {*}$ps_ends] - 0.2}] [expr {[tcl::mathfunc::max {*}$ps_ends] + 0.2}] 0.4
 
 # Labels
 
-port_label IN m1 [row_center XMF] $y_in 1
-port_label AOUT m3 $x_aout $y_aout 2
-port_label VB_AMP m1 $x_bias $y_rs_gate 3
-port_label VCASP m1 [row_center XMCP] $y_vcasp 4
-port_label VCASN m1 [row_center XMCN] $y_vcasn 5
-port_label VDD m1 [expr {$x_left + 0.3}] [expr {$rail_vdd + 0.3}] 6
-port_label VSS m1 [expr {$x_left + 0.3}] [expr {$rail_vss - 0.3}] 7
+port_label IN 1 m1 [row_center XMF] $y_in
+port_label AOUT 2 m3 $x_aout $y_aout
+port_label VB_AMP 3 m1 $x_bias $y_rs_gate
+port_label VCASP 4 m1 [row_center XMCP] $y_vcasp
+port_label VCASN 5 m1 [row_center XMCN] $y_vcasn
+port_label RANGE 6 m1 [expr {$x_right - 0.2}] $y_range
+port_label VDD 7 m1 [expr {$x_left + 0.3}] [expr {$rail_vdd + 0.3}]
+port_label VSS 8 m1 [expr {$x_left + 0.3}] [expr {$rail_vss - 0.3}]
 net_label PS m3 $x_ps $y_cp_ps
 net_label GN m3 $x_gn $y_r_gn
 net_label NS m3 $x_ns $y_g_ns
 net_label Y m2 $x_y [expr {($y_f_y + $y_cn_y) / 2.0}]
 net_label RG m3 $x_rg $y_rg
+net_label FX m3 $x_fx [expr {$y_fx + 0.3}]
 
 select top cell
 set bounds [lmap value [select bbox] {expr {$value * 0.005}}]

@@ -1,56 +1,24 @@
-# wrc_coupling: coupling MIM, subthreshold bias row, settle switch and resistor
+# wrc_coupling: coupling MIM, subthreshold bias row, settle switch and settle row
+
+source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes
 set cap_w 10 ; set cap_l 10
-set bias_w 0.42 ; set bias_l 2 ; set bias_units 5
+set unit_w 0.42 ; set unit_l 2 ; set bias_units 5 ; set settle_units 8
 set switch_w 0.42 ; set switch_l 0.5
-set settle_w 0.42 ; set settle_l 17 ; set settle_units 4
 
 set cell wrc_coupling
-
-# Helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# m1 to m2, both metals stretched vertically for the end enclosure
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# m2 to m4 stack
-proc via2_3 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 proc device {name args} {
     return [magic::gencell_makecell sky130::$name {*}$args]
 }
 
 proc place {generated x y} {
-    getcell $generated child 0 0 parent [um $x] [um $y]
+    getcell $generated child 0 0 parent [coord $x]um [coord $y]um
 }
 
 # Kit rules that fix the generators' pitch
-foreach key {gate_to_diffcont gate_to_polycont diff_extension diff_spacing poly_spacing
+foreach key {gate_to_diffcont gate_to_polycont diff_extension diff_spacing
              diff_gate_space diff_surround contact_size poly_surround} {
     set $key [dict get $sky130::ruleset $key]
 }
@@ -78,22 +46,24 @@ cellname create $cell
 load $cell
 
 # Generated cells
-set fingers [expr {$bias_units + 2}]
-set bias_cell [device sky130_fd_pr__nfet_01v8 w $bias_w l $bias_l nf $fingers \
-    doverlap 0 guard 1 topc 1 botc 1 viagl 100 viagr 100 viagt 0 viagb 0]
+# Both rows are the same unit with a dummy at each end, so that the settle
+# units match the bias units.
+set bias_fingers [expr {$bias_units + 2}]
+set settle_fingers [expr {$settle_units + 2}]
+set row [list w $unit_w l $unit_l doverlap 0 guard 1 topc 1 botc 1 viagl 100 viagr 100 viagt 0 viagb 0]
+set bias_cell [device sky130_fd_pr__nfet_01v8 {*}$row nf $bias_fingers]
+set settle_cell [device sky130_fd_pr__nfet_01v8 {*}$row nf $settle_fingers]
 set switch_cell [device sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l nf 1 \
     guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
-set settle_cell [device sky130_fd_pr__nfet_01v8 w $settle_w l $settle_l m $settle_units \
-    poverlap 0 guard 1 topc 1 botc 1 polycov 50 viagate 50 viagl 100 viagr 100 viagt 0 viagb 0]
 set cap_cell [device sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
-foreach part {bias switch settle cap} {
+foreach part {bias settle switch cap} {
     cellname rename [set ${part}_cell] ${cell}_$part
     set ${part}_cell ${cell}_$part
 }
 
 # A top gate contact on the switch would crowd its drain via, so it has only the
 # bottom one and its channel sits above the cell's centre. We measure the shift
-# to line the channel up with the stack's first unit.
+# to line the channel up with the settle row.
 load $switch_cell
 select top cell
 select area ndiffusion
@@ -102,177 +72,192 @@ set switch_shift [expr {($channel_low + $channel_high) * 0.0025}]
 select clear
 load $cell
 
-# Bias row geometry
-set bias_pitch [expr {[device_width $bias_l] + $diff_spacing}]
-set bias_core [expr {($fingers - 1) * $bias_pitch + [device_width $bias_l]}]
-set bias_ring_x [ring_width $bias_core]
-set bias_ring_y [ring_height [device_height $bias_w]]
-set bias_pad [expr {$bias_l / 2.0 + $gate_to_diffcont}]
-set bias_gate [expr {$bias_w / 2.0 + $gate_to_polycont}]
-
-# Settle stack geometry
-set settle_pitch [expr {[device_height $settle_w] + $poly_spacing}]
-set settle_core [expr {($settle_units - 1) * $settle_pitch + [device_height $settle_w]}]
-set settle_ring_x [ring_width [device_width $settle_l]]
-set settle_ring_y [ring_height $settle_core]
-set settle_pad [expr {$settle_l / 2.0 + $gate_to_diffcont}]
-set settle_gate [expr {$settle_w / 2.0 + $gate_to_polycont}]
+# Row geometry
+set pitch [expr {[device_width $unit_l] + $diff_spacing}]
+set ring_y [ring_height [device_height $unit_w]]
+set unit_pad [expr {$unit_l / 2.0 + $gate_to_diffcont}]
+set unit_gate [expr {$unit_w / 2.0 + $gate_to_polycont}]
+foreach part {bias settle} {
+    set fingers [set ${part}_fingers]
+    set ${part}_ring_x [ring_width [expr {($fingers - 1) * $pitch + [device_width $unit_l]}]]
+}
 
 # Switch geometry
 set switch_ring_x [ring_width [device_width $switch_l]]
 set switch_pad [expr {$switch_l / 2.0 + $gate_to_diffcont}]
 set switch_gate [expr {$switch_w / 2.0 + $gate_to_polycont}]
 
-# Floorplan
-set rail_y 0.45
+# Floorplan, from the bottom: SETTLE0 line, settle row, gap with VREF_D and
+# DIN, bias row, VDD rail
+set settle0_y 0.45
 set ring_gap 1.8
-set settle_y [expr {$rail_y + 1.1 + $settle_ring_y / 2.0}]
-set bias_y [expr {$settle_y + $settle_ring_y / 2.0 + $ring_gap + $bias_ring_y / 2.0}]
-set gap_y [expr {$settle_y + $settle_ring_y / 2.0 + $ring_gap / 2.0}]
-set top_y [expr {$bias_y + $bias_ring_y / 2.0 + 1.2}]
+set settle_y [expr {$settle0_y + 1.1 + $ring_y / 2.0}]
+set gap_y [expr {$settle_y + $ring_y / 2.0 + $ring_gap / 2.0}]
+set bias_y [expr {$settle_y + $ring_y + $ring_gap}]
+set top_y [expr {$bias_y + $ring_y / 2.0 + 1.2}]
 
 # Coupling capacitor, bottom-plate contact facing AOUT on the left
 set cap_y [expr {$top_y / 2.0}]
-set cap_instance [getcell $cap_cell h child 0 0 parent 0 [um $cap_y]]
+set cap_instance [getcell $cap_cell h child 0 0 parent 0 [coord $cap_y]um]
 set cap_shift [expr {0.6 - [lindex [box values] 0] * 0.005}]
 select cell $cap_instance
-move e [um $cap_shift]
+move e [coord $cap_shift]um
 set cap_box [lmap v [box values] {expr {$v * 0.005}}]
 set cap_left [lindex $cap_box 0]
 set cap_right [lindex $cap_box 2]
 
-# Bias row right of the capacitor, settle stack under it with its DIN pad aligned
-proc finger_x {index} {
-    global bias_x bias_pitch fingers
-    return [expr {$bias_x + ($index - ($fingers - 1) / 2.0) * $bias_pitch}]
-}
+# Bias row right of the capacitor. The settle row sits one pitch further
+# right, so that its gates line up with the bias row's and the switch fits
+# at its left end.
 set bias_x [expr {$cap_right + 1.6 + $bias_ring_x / 2.0}]
-set din_x [expr {[finger_x 1] - $bias_pad}]
-set settle_x [expr {$din_x + $settle_pad}]
+set bias_left [expr {$bias_x - $bias_ring_x / 2.0}]
+set settle_x [expr {$bias_left + $pitch + $settle_ring_x / 2.0}]
 place $bias_cell $bias_x $bias_y
 place $settle_cell $settle_x $settle_y
 
-proc settle_y_of {index} {
-    global settle_y settle_pitch settle_units
-    return [expr {$settle_y + (($settle_units - 1) / 2.0 - $index) * $settle_pitch}]
+proc finger_x {part index} {
+    global ${part}_x ${part}_fingers pitch
+    return [expr {[set ${part}_x] + ($index - ([set ${part}_fingers] - 1) / 2.0) * $pitch}]
 }
 
-# Switch left of the stack, level with its first unit and under the DIN route
-set settle_ring_left [expr {$settle_x - $settle_ring_x / 2.0}]
+# m1 link from the right pad of one finger to the left pad of the next
+proc link {part index y} {
+    global unit_pad pad_half
+    rect m1 [expr {[finger_x $part $index] + $unit_pad - $pad_half}] [expr {$y - 0.21}] \
+        [expr {[finger_x $part [expr {$index + 1}]] - $unit_pad + $pad_half}] [expr {$y + 0.21}]
+    return [expr {([finger_x $part $index] + [finger_x $part [expr {$index + 1}]]) / 2.0}]
+}
+
+# m1 bar across the top gate contacts of the units between the dummies
+proc gate_bar {part y} {
+    global unit_l unit_gate ${part}_fingers
+    set left [expr {[finger_x $part 1] - $unit_l / 2.0 + 0.02}]
+    set right [expr {[finger_x $part [expr {[set ${part}_fingers] - 2}]] + $unit_l / 2.0 - 0.02}]
+    hwire m1 [expr {$y + $unit_gate}] $left $right 0.23
+    return [expr {$y + $unit_gate}]
+}
+
+# Row-end dummies, every terminal on the guard ring
+proc dummies {part y} {
+    global ${part}_x ${part}_ring_x ${part}_fingers unit_pad unit_gate pad_half
+    set ring_left [expr {[set ${part}_x] - [set ${part}_ring_x] / 2.0}]
+    set ring_right [expr {[set ${part}_x] + [set ${part}_ring_x] / 2.0}]
+    set half_x [expr {$unit_pad + $pad_half}]
+    foreach index [list 0 [expr {[set ${part}_fingers] - 1}]] edge [list $ring_left $ring_right] {
+        set x [finger_x $part $index]
+        centred m1 $x $y $half_x [expr {$unit_gate + 0.115}]
+        hwire m1 $y $x $edge 0.42
+    }
+    return [list $ring_left $ring_right]
+}
+
+# Switch left of the settle row, level with it and under the DIN route
+lassign [dummies settle $settle_y] settle_ring_left settle_ring_right
 set switch_ring_right [expr {$settle_ring_left - 0.8}]
 set switch_x [expr {$switch_ring_right - $switch_ring_x / 2.0}]
-set channel_y [settle_y_of 0]
-set switch_y [expr {$channel_y - $switch_shift}]
+set switch_y [expr {$settle_y - $switch_shift}]
 set switch_drain_x [expr {$switch_x - $switch_pad}]
 set switch_source_x [expr {$switch_x + $switch_pad}]
 place $switch_cell $switch_x $switch_y
 
-# Series links of the bias row
+# Bias row: series links, VB_CPL gate bar out at the top
+lassign [dummies bias $bias_y] bias_ring_left bias_ring_right
 for {set i 1} {$i < $bias_units} {incr i} {
-    set left [expr {[finger_x $i] + $bias_pad - $pad_half}]
-    set right [expr {[finger_x [expr {$i + 1}]] - $bias_pad + $pad_half}]
-    rect m1 $left [expr {$bias_y - 0.21}] $right [expr {$bias_y + 0.21}]
+    link bias $i $bias_y
 }
-
-# VB_CPL gate bar
-set bar_left [expr {[finger_x 1] - $bias_l / 2.0 + 0.02}]
-set bar_right [expr {[finger_x $bias_units] + $bias_l / 2.0 - 0.02}]
-set bar_y [expr {$bias_y + $bias_gate}]
-rect m1 $bar_left [expr {$bar_y - 0.115}] $bar_right [expr {$bar_y + 0.115}]
-set vb_x [finger_x [expr {($bias_units + 1) / 2}]]
+set bar_y [gate_bar bias $bias_y]
+set vb_x [finger_x bias [expr {($bias_units + 1) / 2}]]
 via1 $vb_x $bar_y
-rect m2 [expr {$vb_x - 0.13}] $bar_y [expr {$vb_x + 0.13}] $top_y
-label_port VB_CPL m2 [expr {$vb_x - 0.13}] [expr {$top_y - 0.4}] [expr {$vb_x + 0.13}] $top_y
+vwire m2 $vb_x $bar_y $top_y 0.26
 
-# Row-end dummies, every terminal on the guard ring
-set bias_ring_left [expr {$bias_x - $bias_ring_x / 2.0}]
-set bias_ring_right [expr {$bias_x + $bias_ring_x / 2.0}]
-foreach index [list 0 [expr {$fingers - 1}]] side {left right} {
-    set x [finger_x $index]
-    set half_x [expr {$bias_pad + $pad_half}]
-    set half_y [expr {$bias_gate + 0.115}]
-    rect m1 [expr {$x - $half_x}] [expr {$bias_y - $half_y}] [expr {$x + $half_x}] [expr {$bias_y + $half_y}]
-    if {$side eq "left"} {
-        rect m1 $bias_ring_left [expr {$bias_y - 0.21}] [expr {$x - $half_x}] [expr {$bias_y + 0.21}]
+# Settle row: units face alternately, so that neighbouring pads share a net
+# and every link is either SETTLE0 or VREF_D.
+set settle0_points [list [expr {[finger_x settle 1] - $unit_pad}] \
+    [expr {[finger_x settle $settle_units] + $unit_pad}]]
+set vref_points {}
+for {set i 1} {$i < $settle_units} {incr i} {
+    if {$i % 2} {
+        lappend vref_points [link settle $i $settle_y]
     } else {
-        rect m1 [expr {$x + $half_x}] [expr {$bias_y - 0.21}] $bias_ring_right [expr {$bias_y + 0.21}]
+        lappend settle0_points [link settle $i $settle_y]
     }
 }
+set settle_bar_y [gate_bar settle $settle_y]
 
-# Series links of the settle stack, alternating ends
-set settle_end [expr {$settle_units - 1}]
-for {set k 0} {$k < $settle_units - 1} {incr k} {
-    set side [expr {$k % 2 == 0 ? 1 : -1}]
-    set x [expr {$settle_x + $side * $settle_pad}]
-    rect m1 [expr {$x - $pad_half}] [expr {[settle_y_of [expr {$k + 1}]] - 0.21}] \
-        [expr {$x + $pad_half}] [expr {[settle_y_of $k] + 0.21}]
+# SETTLE0 drops to its line below the row, VREF_D rises into the gap
+foreach x $settle0_points {
+    via1 $x $settle_y
+    vwire m2 $x $settle0_y $settle_y 0.26
+}
+hwire m2 $settle0_y $switch_source_x [tcl::mathfunc::max {*}$settle0_points] 0.26
+foreach x $vref_points {
+    via1 $x $settle_y
+    vwire m2 $x $settle_y $gap_y 0.26
 }
 
-# Stack gate bar to the VDD rail. The m2 goes straight over the bias row
-# because DIN and VREF_D already hold m2 at both ends of the gap.
-set settle_bottom [expr {[settle_y_of $settle_end] - $settle_gate - 0.115}]
-rect m1 [expr {$settle_x - 0.15}] $settle_bottom [expr {$settle_x + 0.15}] $gap_y
-via1 $settle_x $gap_y
-set vdd_y [expr {$top_y - 0.25}]
-rect m2 [expr {$settle_x - 0.13}] $gap_y [expr {$settle_x + 0.13}] $vdd_y
-via1 $settle_x $vdd_y
+# The last bias unit's source joins the VREF_D line in the gap
+set vref_bias_x [expr {[finger_x bias $bias_units] + $unit_pad}]
+via1 $vref_bias_x $bias_y
+vwire m2 $vref_bias_x $gap_y $bias_y 0.26
+set vref_points [lsort -real [concat $vref_points $vref_bias_x]]
+set vref_left [expr {[lindex $vref_points 0] - 0.13}]
+set vref_right [expr {[lindex $vref_points end] + 0.13}]
+hwire m2 $gap_y $vref_left $vref_right 0.26
+
+# VB_CPL reaches the settle row's gate bar from a bottom gate contact of the
+# bias row, where the two rows' gates line up.
+set vb_link_x [finger_x bias 3]
+vwire m1 $vb_link_x $settle_bar_y [expr {$bias_y - $unit_gate}] 0.23
 
 # SETTLE on the switch gate, out at the bottom edge
+set channel_y $settle_y
 set switch_bottom [expr {$channel_y - $switch_gate + 0.115}]
 rect m1 [expr {$switch_x - 0.15}] 0 [expr {$switch_x + 0.15}] $switch_bottom
-label_port SETTLE m1 [expr {$switch_x - 0.15}] 0 [expr {$switch_x + 0.15}] 0.4
 
-# SETTLE0: switch source to the first stack unit, over both rings on m2
+# SETTLE0 leaves the switch source down to its line
 via1 $switch_source_x $channel_y
-via1 $din_x $channel_y
-rect m2 $switch_source_x [expr {$channel_y - 0.13}] $din_x [expr {$channel_y + 0.13}]
+vwire m2 $switch_source_x $settle0_y $channel_y 0.26
 
 # DIN: first bias unit, switch drain and the top plate
+set din_x [expr {[finger_x bias 1] - $unit_pad}]
 via1 $din_x $bias_y
-rect m2 [expr {$din_x - 0.13}] $gap_y [expr {$din_x + 0.13}] $bias_y
-via2_3 $din_x $gap_y
+vwire m2 $din_x $gap_y $bias_y 0.26
+stack $din_x $gap_y 2 4
 via1 $switch_drain_x $channel_y
-rect m2 [expr {$switch_drain_x - 0.13}] $channel_y [expr {$switch_drain_x + 0.13}] $gap_y
-via2_3 $switch_drain_x $gap_y
+vwire m2 $switch_drain_x $channel_y $gap_y 0.26
+stack $switch_drain_x $gap_y 2 4
 set plate_low [expr {[lindex $cap_box 1] + 1.0}]
 set plate_high [expr {[lindex $cap_box 3] - 1.0}]
 set exit_y [expr {min(max($gap_y, $plate_low), $plate_high)}]
 set turn_x [expr {$cap_right + 0.8}]
 rect m4 [expr {$cap_right - 1.2}] [expr {$exit_y - 0.3}] [expr {$turn_x + 0.3}] [expr {$exit_y + 0.3}]
 rect m4 [expr {$turn_x - 0.3}] [expr {min($exit_y, $gap_y) - 0.3}] [expr {$turn_x + 0.3}] [expr {max($exit_y, $gap_y) + 0.3}]
-rect m4 [expr {$turn_x - 0.3}] [expr {$gap_y - 0.3}] [expr {$din_x + 0.165}] [expr {$gap_y + 0.3}]
-label_port DIN m4 [expr {$cap_right - 1.2}] [expr {$exit_y - 0.3}] [expr {$cap_right - 0.6}] [expr {$exit_y + 0.3}]
+rect m4 [expr {$turn_x - 0.3}] [expr {$gap_y - 0.3}] [expr {$din_x + 0.25}] [expr {$gap_y + 0.3}]
 
-# VREF_D: last bias unit and last settle unit down to a rail
-set vref_bias_x [expr {[finger_x $bias_units] + $bias_pad}]
-set vref_settle_x [expr {$settle_x + ($settle_units % 2 == 0 ? -1 : 1) * $settle_pad}]
-via1 $vref_bias_x $bias_y
-via1 $vref_settle_x [settle_y_of $settle_end]
-rect m2 [expr {$vref_bias_x - 0.13}] [expr {$rail_y - 0.2}] [expr {$vref_bias_x + 0.13}] $bias_y
-rect m2 [expr {$vref_settle_x - 0.13}] [expr {$rail_y - 0.2}] [expr {$vref_settle_x + 0.13}] [settle_y_of $settle_end]
-set rail_left [expr {min($vref_bias_x, $vref_settle_x) - 0.13}]
-set rail_right [expr {max($vref_bias_x, $vref_settle_x) + 0.13}]
-label_port VREF_D m2 $rail_left [expr {$rail_y - 0.2}] $rail_right [expr {$rail_y + 0.2}]
-
-# VSS: join both guard rings at their right sides
-set settle_ring_right [expr {$settle_x + $settle_ring_x / 2.0}]
-rect m1 [expr {$bias_ring_right - 0.115}] $gap_y [expr {$bias_ring_right + 0.115}] $bias_y
-rect m1 [expr {$settle_ring_right - 0.115}] $settle_y [expr {$settle_ring_right + 0.115}] $gap_y
-set join_left [expr {min($bias_ring_right, $settle_ring_right) - 0.115}]
-set join_right [expr {max($bias_ring_right, $settle_ring_right) + 0.115}]
-label_port VSS m1 $join_left [expr {$gap_y - 0.15}] $join_right [expr {$gap_y + 0.15}]
-
-# Switch ring to the stack ring, below the SETTLE0 crossing
+# VSS: both rows' rings meet in the gap, the switch ring joins the settle
+# ring below its SETTLE0 crossing
+vwire m1 $bias_ring_right $gap_y $bias_y 0.23
+vwire m1 $settle_ring_right $settle_y $gap_y 0.23
+hwire m1 $gap_y [expr {min($bias_ring_right, $settle_ring_right) - 0.115}] \
+    [expr {max($bias_ring_right, $settle_ring_right) + 0.115}] 0.3
 set strap_y [expr {$switch_y - 0.5}]
-rect m1 [expr {$switch_ring_right - 0.115}] [expr {$strap_y - 0.15}] \
-    [expr {$settle_ring_left + 0.115}] [expr {$strap_y + 0.15}]
+hwire m1 $strap_y [expr {$switch_ring_right - 0.115}] [expr {$settle_ring_left + 0.115}] 0.3
 
-# AOUT on the bottom-plate contact strip
-label_port AOUT m4 0 [expr {$cap_y - 1.0}] [expr {$cap_left + 0.5}] [expr {$cap_y + 1.0}]
-
-# VDD rail
+# VDD rail over the rows. No device of the block uses it, and it stays for
+# the level above. It stops short of the capacitor, which stands higher.
 set right_edge [expr {max($bias_ring_right, $settle_ring_right) + 0.5}]
-label_port VDD m1 0 [expr {$top_y - 0.5}] $right_edge $top_y
+hwire m1 [expr {$top_y - 0.25}] [expr {$cap_right + 0.3}] $right_edge 0.5
+
+# Ports, AOUT on a piece of metal 4 over the bottom-plate contact
+centred m4 [expr {$cap_left + 0.25}] $cap_y 0.2 1.0
+port_label AOUT 1 m4 [expr {$cap_left + 0.25}] $cap_y
+port_label DIN 2 m4 [expr {$cap_right - 0.9}] $exit_y
+port_label VREF_D 3 m2 [expr {$vref_right - 0.13}] $gap_y
+port_label VB_CPL 4 m2 $vb_x [expr {$top_y - 0.2}]
+port_label SETTLE 5 m1 $switch_x 0.2
+port_label VDD 6 m1 [expr {$cap_right + 0.6}] [expr {$top_y - 0.25}]
+port_label VSS 7 m1 $settle_ring_right $gap_y
+net_label SETTLE0 m2 [expr {$switch_source_x + 0.5}] $settle0_y
 
 # Output
 select top cell

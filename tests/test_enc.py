@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wradcount.enc import (device_contributions, device_label, enc_electrons, group_enc,
-                          largest_contributions, noise_rms)
+                          largest_contributions, noise_rms, pulse_gain)
 
 FREQUENCY = np.logspace(2, 7, 5 * 20 + 1)
 
@@ -141,3 +141,44 @@ def test_largest_contributions_reject_bad_input():
         largest_contributions(FREQUENCY, {"onoise.m.x1.m1": np.ones_like(FREQUENCY)}, 1e-4, 0)
     with pytest.raises(ValueError):
         device_label("inoise_spectrum")
+
+
+def hit_record(height, level=0.75, hit=2e-6, stop=4e-6):
+    """A pulse at DIN that rises to height above level 20 ns after the hit and decays over 1 us."""
+    time = np.linspace(0, stop, 20001)
+    after = np.clip(time - hit, 0, None)
+    shape = np.where(time > hit, (1 - np.exp(-after / 5e-9)) * np.exp(-after / 1e-6), 0.0)
+    return time, level + height * shape / shape.max()
+
+
+def test_pulse_gain_per_electron():
+    time, din = hit_record(0.0425)
+    assert pulse_gain(time, din, 2e-6, 500) == pytest.approx(85e-6, rel=1e-6)
+    assert pulse_gain(time, din, 2e-6, 1000) == pytest.approx(42.5e-6, rel=1e-6)
+    time, din = hit_record(0.075, level=0.6)
+    assert pulse_gain(time, din, 2e-6, 2000) == pytest.approx(37.5e-6, rel=1e-6)
+
+
+def test_pulse_gain_ignores_what_lies_outside_its_windows():
+    time, din = hit_record(0.0425)
+    din = din + np.where(time < 1.7e-6, 0.3, 0.0) + np.where(time > 2.6e-6, 0.3, 0.0)
+    assert pulse_gain(time, din, 2e-6, 500) == pytest.approx(85e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda time, din: (time, 1.5 - din), "does not rise"),
+    (lambda time, din: (time, din[:-1]), "shape"),
+    (lambda time, din: (time, np.where(time > 3e-6, np.nan, din)), "NaN"),
+    (lambda time, din: (time[time < 2.3e-6], din[time < 2.3e-6]), "ends at"),
+    (lambda time, din: (time[time > 2.1e-6], din[time > 2.1e-6]), "does not cover"),
+])
+def test_pulse_gain_rejects_bad_records(change, message):
+    time, din = change(*hit_record(0.0425))
+    with pytest.raises(ValueError, match=message):
+        pulse_gain(time, din, 2e-6, 500)
+
+
+@pytest.mark.parametrize("electrons", [0, -500, float("nan")])
+def test_pulse_gain_needs_a_charge(electrons):
+    with pytest.raises(ValueError, match="positive charge"):
+        pulse_gain(*hit_record(0.0425), 2e-6, electrons)

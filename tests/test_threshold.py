@@ -3,7 +3,7 @@ import random
 import numpy as np
 import pytest
 
-from wradcount.threshold import bisection_bracket, threshold_from_bisection
+from wradcount.threshold import bisection_bracket, bisection_record, threshold_from_bisection
 
 
 def bisect(true_threshold, low=0.0, high=1000.0, steps=10):
@@ -57,3 +57,32 @@ def test_numpy_booleans_are_accepted():
 def test_bad_records_fail(record, message):
     with pytest.raises(ValueError, match=message):
         threshold_from_bisection(record)
+
+
+LOG = """bisect 1600 1
+bisect 850 0
+bisect_high 2600 1
+Reset re-loads circuit
+bisect_high 1400 0
+  bisect 1225 1
+peak                =  1.811e+00 from=  3.0e-07 to=  9.0e-07
+bisect_high 2000 1
+"""
+
+
+def test_each_range_reads_its_own_steps():
+    assert bisection_record(LOG, "bisect", 3) == [(1600.0, True), (850.0, False), (1225.0, True)]
+    assert bisection_record(LOG, "bisect_high", 3) == [(2600.0, True), (1400.0, False), (2000.0, True)]
+    assert threshold_from_bisection(bisection_record(LOG, "bisect", 3)) == pytest.approx(1037.5)
+    assert threshold_from_bisection(bisection_record(LOG, "bisect_high", 3)) == pytest.approx(1700.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG, "expected 4"),
+    ("", "expected 4"),
+    (LOG + "bisect 1400 2\n", "expected 4"),
+    (LOG + "bisect abc 1\n", "holds no charge"),
+])
+def test_missing_or_garbled_steps_fail(text, message):
+    with pytest.raises(ValueError, match=message):
+        bisection_record(text, "bisect", 4)

@@ -129,3 +129,32 @@ def largest_contributions(frequency, spectra: Mapping, gain_per_electron: float,
                  for name, density in totals.items()]
     electrons.sort(key=lambda item: item[1], reverse=True)
     return electrons[:count]
+
+
+def pulse_gain(time, value, hit_time: float, electrons: float,
+               before: float = 0.2e-6, after: float = 0.5e-6) -> float:
+    """Peak of a hit's pulse over the mean level just before it, per electron.
+
+    The level is the mean over the before seconds ahead of hit_time and the
+    peak the largest value over the after seconds from it. A pulse that does
+    not rise above its level is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise ValueError(f"value has shape {value.shape}, time has {time.shape}")
+    if not (np.isfinite(time).all() and np.isfinite(value).all()):
+        raise ValueError("time or value holds a NaN or an infinity")
+    electrons = float(electrons)
+    if not math.isfinite(electrons) or electrons <= 0:
+        raise ValueError(f"the hit must carry a positive charge, got {electrons} e-")
+    ahead = (time > hit_time - before) & (time < hit_time)
+    following = (time > hit_time) & (time < hit_time + after)
+    if not ahead.any() or not following.any():
+        raise ValueError(f"the record {time[0]:g} to {time[-1]:g} s does not cover the hit at {hit_time:g} s")
+    if time[-1] < hit_time + after:
+        raise ValueError(f"the record ends at {time[-1]:g} s, before the hit's peak window closes")
+    rise = value[following].max() - value[ahead].mean()
+    if not rise > 0:
+        raise ValueError(f"the pulse at {hit_time:g} s does not rise above its level")
+    return float(rise / electrons)

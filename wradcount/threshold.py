@@ -1,6 +1,7 @@
 """Threshold from a bisection on the injected charge."""
 
 import math
+import re
 
 import numpy as np
 
@@ -38,3 +39,20 @@ def threshold_from_bisection(record) -> float:
     """Midpoint of the last bracket of a bisection record of (charge, fired) pairs."""
     low, high = bisection_bracket(record)
     return 0.5 * (low + high)
+
+
+def bisection_record(text: str, label: str, steps: int) -> list[tuple[float, bool]]:
+    """The (charge, fired) steps that a deck printed as 'LABEL CHARGE 0|1' lines, exactly steps of them."""
+    pattern = re.compile(rf"^{re.escape(label)} (\S+) ([01])$")
+    record = []
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            try:
+                charge = float(match[1])
+            except ValueError:
+                raise ValueError(f"{label} step {line.strip()!r} holds no charge") from None
+            record.append((charge, match[2] == "1"))
+    if len(record) != steps:
+        raise ValueError(f"expected {steps} '{label}' steps, found {len(record)}")
+    return record
