@@ -22,8 +22,8 @@ XCA  VB_AMP VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * NMOS unit diode, 18 units at 5.6 nA each. With 20 units the low range's top (8 ke-) read
 * code 60 at ss and 0 C, above the 58 that leaves room for leakage and overload.
 * Every multi-unit mirror here is written unit by unit, because copies made with m share one
-* mismatch draw: the threshold current's 25 units as one draw gave 70 e- of threshold sigma
-* at ss_hot where 25 independent units give 54 e-.
+* mismatch draw: the threshold current's units as one draw gave 70 e- of threshold sigma
+* at ss_hot on the schematic where independent units gave 54 e-.
 XP1  NR   VBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR1  NR   NR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR2  NR   NR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,8 +115,10 @@ XP3  VB_DISC VBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58
 XND  VB_DISC VB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFD VB_DISC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Threshold current reference, two of the discriminator's PMOS units at about 135 nA; the current
-* sets the 500 e- threshold with the gain of about 85 uV per electron at DIN
+* Threshold current reference, two of the discriminator's PMOS units at about 120 nA; the current
+* sets the 500 e- threshold with the gain of about 80 uV per electron at DIN. It returns through
+* the threshold resistor into VREF_D, so it also sets VB_CPL's headroom: 25 units left the
+* coupling replica's last unit 50.6 mV above saturation at ss_cold
 XNTH1 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTH2 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTH3 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,9 +141,6 @@ XNTH19 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.
 XNTH20 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTH21 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTH22 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTH23 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTH24 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTH25 VB_THR  NR  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH1 VB_THR  VB_THR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPH2 VB_THR  VB_THR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XOFH VB_THR  EN  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
