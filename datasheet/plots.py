@@ -75,35 +75,38 @@ def threshold_histogram(spec: Path, out: Path, corner: str) -> None:
     samples = sorted((spec / "threshold").glob(f"{corner}_sample_*"))
     if not samples:
         raise SystemExit(f"no mismatch samples of threshold at {corner}")
-    values = []
-    for folder in samples:
-        figures = printed_figures(folder / "post.log")
-        if "threshold_e" not in figures:
-            raise SystemExit(f"{folder}: no threshold_e")
-        values.append(figures["threshold_e"])
-    values = np.array(values)
-    figure, axis = plt.subplots(**FIGURE)
-    axis.hist(values, bins=12, color="tab:blue", edgecolor="white")
-    axis.axvline(values.mean(), color="black", linewidth=1)
-    axis.set_xlabel("threshold (e-)")
-    axis.set_ylabel("samples")
-    axis.set_title(f"Untrimmed threshold, {len(values)} mismatch samples at {corner}\n"
-                   f"mean {values.mean():.0f} e-, sigma {values.std(ddof=1):.1f} e-", fontsize=9)
-    axis.grid(alpha=0.3)
+    figure, axes = plt.subplots(1, 2, **FIGURE)
+    for axis, name, label in zip(axes, ("threshold_e", "threshold_high_e"), ("low range", "high range")):
+        values = []
+        for folder in samples:
+            figures = printed_figures(folder / "post.log")
+            if name not in figures:
+                raise SystemExit(f"{folder}: no {name}")
+            values.append(figures[name])
+        values = np.array(values)
+        axis.hist(values, bins=12, color="tab:blue", edgecolor="white")
+        axis.axvline(values.mean(), color="black", linewidth=1)
+        axis.set_xlabel("threshold (e-)")
+        axis.set_ylabel("samples")
+        axis.set_title(f"{label}, {len(values)} samples at {corner}\n"
+                       f"mean {values.mean():.0f} e-, sigma {values.std(ddof=1):.1f} e-", fontsize=8)
+        axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "datasheet_threshold.png")
     plt.close(figure)
 
 
 def noise_density(spec: Path, out: Path) -> None:
-    record = waveform.read_wrdata(run_folder(spec, "noise", "tt") / "noise.txt")
-    frequency = record.scale
+    folder = run_folder(spec, "noise", "tt")
     figure, axis = plt.subplots(**FIGURE)
-    axis.loglog(frequency, record.lookup("onoise_spectrum") * 1e9, label="all devices")
-    axis.loglog(frequency, record.lookup("reset_density") * 1e9, label="reset")
+    for name, label, colour in (("noise.txt", "low range", "tab:blue"), ("noise_high.txt", "high range", "tab:orange")):
+        record = waveform.read_wrdata(folder / name)
+        frequency = record.scale
+        axis.loglog(frequency, record.lookup("onoise_spectrum") * 1e9, color=colour, label=f"{label}, all devices")
+        axis.loglog(frequency, record.lookup("reset_density") * 1e9, "--", color=colour, label=f"{label}, reset")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise at DIN (nV/rtHz)")
-    axis.set_title("Output noise density at DIN, tt, low range, 100 pA", fontsize=9)
+    axis.set_title("Output noise density at DIN, tt, 100 pA", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
     figure.tight_layout()

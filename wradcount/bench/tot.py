@@ -13,10 +13,17 @@ HITS = (
 )
 WINDOW = 0.5e-6
 
+# The counter ignores DOUT for 800 cycles after the RANGE edge at 92 us, and the switched
+# feedback capacitor's charge can fire one pulse there
+RANGE_BLANKING = (92e-6, 92e-6 + 800 * 25e-9)
+
 folder = post.signoff_dir()
 record = waveform.read_wrdata(folder / "tot.txt")
 supply = post.supply_volts()
 found = pulses.logic_pulses(record.scale, record.lookup("dbuf"), 0.3 * supply, 0.7 * supply)
+blanked = [pulse for pulse in found if RANGE_BLANKING[0] <= pulse[0] < RANGE_BLANKING[1]]
+found = [pulse for pulse in found if pulse not in blanked]
+post.print_figure("pulses_blanked", len(blanked))
 if len(found) != len(HITS):
     raise SystemExit(f"{len(found)} DOUT pulses for {len(HITS)} hits")
 
