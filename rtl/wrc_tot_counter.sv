@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 // ToT counter, hit latch and blanking timer of one wradcount channel. A flag
 // clocked by DOUT catches the rising edge of every discriminator pulse, the
