@@ -10,7 +10,7 @@ LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/wrc_*.tcl
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all rtl model model-high events layout layout-png test logic channel signoff crossings datasheet flow clean
+.PHONY: all rtl model model-high events layout layout-png test logic channel channel2 signoff crossings datasheet flow clean
 
 all: rtl events layout model
 
@@ -26,10 +26,13 @@ build/model/wrc_channel.osdi: model/wrc_channel.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-events: benches/channel_events.spice
+events: benches/channel_events.spice benches/schedule2/events.spice
 
 benches/channel_events.spice: benches/channel_schedule.txt benches/make_channel_events.py wradcount/channel.py
 	PYTHONPATH=. $(PYTHON) benches/make_channel_events.py
+
+benches/schedule2/events.spice: benches/schedule2/schedule.txt benches/make_channel_events.py wradcount/channel.py
+	PYTHONPATH=. $(PYTHON) benches/make_channel_events.py $< $@
 
 layout: $(LAYOUTS)
 
@@ -66,6 +69,10 @@ CROSSINGS = ss_fast_supply_cold,ff_slow_supply_hot,ff_slow_supply_cold,sf_slow_s
 
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml dcop loop amp_loop threshold walk hit settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# The channel on a second schedule of hits, outside CI
+channel2: all
+	$(SIGNOFF) sim benches/schedule2/channel2.toml channel2 --corner ss_hot,tt --out build/channel2
 
 # Model against transistors from 4 to 40 ke- in the high range at ss_cold, outside CI
 model-high: all

@@ -168,5 +168,5 @@ The limits are those of the project's rows in CI: AOUT settled within the counte
      - 2.6
 
 The longest wait at any crossing, 70.9 us after EN rises at ss_fast_supply_cold, is close to the
-71.7 us of ss_cold in CI, so the 100 us of SETTLE keeps about 28 us in hand everywhere. DIN was
+71.5 us of ss_cold in the whole CI run on commit 455b92f, so the 100 us of SETTLE keeps about 28 us in hand everywhere. DIN was
 back within 5 mV of VREF_D within 0.03 us of SETTLE falling at every crossing.

@@ -295,7 +295,8 @@ waits were sized from the same bench.
      - serious
      - A small switch (W 0.42, L 0.5) at DIN in series with the four long units, whose gates
        now sit on VDD, so only the small switch's charge reaches DIN (``doc/failures``, settle
-       charge injection).
+       charge injection). The long units were later replaced by weak-inversion units (case 25),
+       behind the same switch.
      - ``settle`` in CI, project rows ``settle_release_step`` (5 mV at most) and
        ``settle_release_recovery``.
    * - 24
@@ -308,3 +309,150 @@ waits were sized from the same bench.
        node really slews, pay the long wait.
      - ``settle`` in CI, project rows ``settle_long`` and ``settle_range``, ``make crossings``,
        and the ``startup`` row.
+
+Review of the whole specification built
+---------------------------------------
+
+The channel with its drawn amplifier, coupling and discriminator, the model, the blanking logic
+and the flow was reviewed once more from its netlists, layouts, datasheet and a whole CI run, and
+the noise and threshold benches were also run with RANGE high. The reset loop was then redesigned
+around a feedback capacitance switched with RANGE, and the draft of that design was read once
+more (cases R1 to R5 below). Figures in this section come from the whole run of ``.ci/run`` on a
+clean clone of commit 455b92f (amplifier, coupling and discriminator extracted, reset and bias as
+schematics), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 25
+     - The reset loop misses 45 degrees: 36.0 to 41.6 degrees in the high range, and 43.7 in the
+       low range with SETTLE high at ff_hot. The loop gain follows I_RST into the amplifier's
+       pole, and with SETTLE high the settle path hangs the coupling capacitor on AOUT.
+     - serious
+     - A second feedback MIM (W = L = 1.8 um) is switched in parallel with C_F by RANGE, so A_V
+       falls from 20.4 to 9.6 in the high range. The settle resistor became eight weak-inversion
+       units on VB_CPL, because the long units' channel capacitance, not their resistance, loaded
+       AOUT (``doc/failures/settle-line-loading.md``). Margins are now 52.7 to 56.4 degrees (low
+       range) and 60.2 to 64.7 degrees (high range), SETTLE low or high, and 50.4 or more (low range) and 59.0 or more (high range) at the seven
+       crossings.
+     - ``loop`` prints each range's crossover and margin with SETTLE low and high; row
+       ``reset_loop_stability``; ``make crossings``.
+   * - 26
+     - The high range's threshold, 822 to 878 e-, is set by accident and measured by no bench.
+     - serious
+     - The threshold voltage at DIN is the same in both ranges, and the high range's charge gain
+       at DIN is about 2.1 times lower, so its threshold is 1259.4 to 1409.4 e- at the four corners and
+       1128.1 to 1540.6 e- at the crossings.
+     - ``threshold`` bisects in both ranges; project rows ``threshold_high_mean`` (900 to 2000 e-)
+       and ``near_threshold_high_single`` and ``near_threshold_high_fires`` (40 samples at ss_cold
+       and ss_hot).
+   * - 27
+     - The high range's ENC, 73.4 to 80.5 e-, is printed by no bench.
+     - serious
+     - Printed beside the low range's, with a 2000 e- reference hit that keeps the high range
+       small-signal: 67.2 to 75.8 e- over the four corners, of which the reset gives 48.2 to 53.5 e-.
+     - ``noise`` prints ``enc_high_e`` and ``enc_reset_high_e``; project row ``enc_high`` (85 e-).
+   * - 28
+     - ENC is 59.6 e- at ff_hot against 60 e-.
+     - serious
+     - Three changes, each screened with the noise bench at ff_hot on the schematic. VCASN and
+       VREF_A got 15 x 15 um MIMs, because VCASN moves with the signal through the cascode's C_gs
+       (the charge gain at DIN rose 5% and ENC fell by 3 e-). RG of the amplifier's DC path is
+       bootstrapped to NS by a 5 x 5 um MIM, so XMRD's channel noise no longer reaches NS through
+       XMR's gate (1.5 e-). The pair's tail is 3 I_RST with a two-unit SENSE side (x = 1/3), so
+       AOUT still rests on VREF_A and the reset's noise falls by sqrt(4/3) for a crossover 1.3
+       times higher (1.5 e-). ENC is now 48.0 to 54.4 (54.4 at ff_hot) e-, the reset's share 33.4 to 37.4 e-.
+     - ``noise`` at every corner, row ``enc_low``.
+   * - 29
+     - Threshold sigma with another 40 seeds at ss_hot was 75.6 e- against 69.7 e- with CI's seeds.
+     - serious
+     - Most of it was the model, not the circuit. The bias tree's mirrors were written with
+       ``m``, and copies made with ``m`` share one mismatch draw, so the threshold current's 24
+       units moved as one device. Written unit by unit they draw independently, as a drawn
+       mirror does, and the sigma at ss_hot fell from 70.2 to 54.4 e- on the schematic with no
+       other change (``signoff sim`` with 40 samples, sources of commit e48b710 and a copy with
+       the units split). The threshold current is now 22 units, which centres the extracted
+       threshold. Sigma is 56.4 at ss_cold and 57.9 at ss_hot e- with CI's seeds.
+     - Row ``dispersion_low`` at ss_cold and ss_hot.
+   * - 30
+     - A whole CI run takes 44 minutes, mostly the channel and start-up decks waiting out the
+       counter's blanking.
+     - minor
+     - The channel and start-up decks restore ngspice's own transient tolerance (``xtrtol`` of 7), which ngspice drops to 1 in any deck with an XSPICE device. At tt their CPU time fell from 1110 to 703 s and from 1502 to 808 s with every hit and check kept (``signoff sim`` on the same circuit before and after). Device bypass was tried and dropped, because it moved codes by 2 to 6 counts. The whole run took 30 minutes on 8 cores.
+     - CI's own time on a clean clone.
+   * - 31
+     - The model's amplifier has one gain for both ranges.
+     - minor
+     - The model bench fits the amplifier's gain and pole in each range from its block run in
+       that range (a 20 ke- and a 4 ke- hit in the high range): 20.4 and 9.6 V/V with poles of 29.8 and 14.2 ns at tt.
+     - ``model`` prints ``gain_low_v_per_v``, ``gain_high_v_per_v``, ``amp_pole_low_ns`` and
+       ``amp_pole_high_ns``; rows ``tot_inl_low``, ``tot_inl_high`` and ``model_agreement``.
+   * - 32
+     - The datasheet calls the mixed runs "extracted" while the README and signoff call them
+       "on the schematic".
+     - minor
+     - Both now say "mixed" and name the extracted blocks.
+     - Reading.
+   * - 33
+     - The three layout scripts carry their own copies of the same drawing procedures.
+     - minor
+     - ``layout/draw.tcl`` holds them (rect, wires, via stacks, labels) and each block's script
+       sources it. The discriminator drew the same GDS before and after (a KLayout XOR).
+     - ``make layout``; each block's configuration.
+   * - 34
+     - The co-simulated benches can void a run: ngspice backing up a rejected step by more than
+       one Verilog tick after the counter has advanced prints a time-reversal error.
+     - serious
+     - The counter and its wrapper are compiled at 1 ns/100 ps, and d_cosim gives the counter's outputs 6 ns of delay, more than the decks' largest step of 5 ns, so it never has to ask ngspice to redo a step that the counter has run past. The counter at its clock is unchanged. A second schedule of 13 hits at charges no CI bench uses gave errors 0 at ss_hot and tt (README). The review's failing run could not be reproduced with the old build, so the fix rests on the d_cosim and shim sources, not on a count of reversals.
+     - The channel bench with a second schedule of hits at ss_hot and tt (README).
+
+Review of the second reset loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - With one crossover for both ranges, the high range's reset noise would be 2.1 times the
+       low range's at a threshold of 500 e-, so noise hits would be about 1000 times likelier.
+     - serious
+     - The high range has a threshold of its own, 1259.4 to 1409.4 e-, about 17 to 19 times its ENC.
+     - ``noise`` and ``threshold`` in both ranges.
+   * - R2
+     - An off-centre pair compresses or expands a near-threshold hit, so the pulse shape near
+       threshold would differ between the ranges.
+     - serious
+     - Both ranges keep one pair and one tail. The pair is x = 1/3 at rest but at one current
+       density on both sides, and near-threshold hits give one pulse in both ranges.
+     - ``threshold`` in both ranges; near-threshold rows in both ranges.
+   * - R3
+     - A high-range tail of 1.2 I_RST would hang the operating point on the difference of two
+       mirrors.
+     - fatal
+     - The tail follows I_RST in both ranges (3 I_RST), and the loop gain changes with C_F.
+     - Hit and threshold rows under mismatch; ``settle``.
+   * - R4
+     - A low-range crossover of 2 to 2.5 MHz would cost margin with SETTLE high at ff_hot.
+     - serious
+     - The low range's crossover is 1.6 to 2.1 MHz with the x = 1/3 tail, and SETTLE no longer loads
+       AOUT (25), so its margin is 52.7 to 56.4 degrees.
+     - ``loop``, SETTLE high, ff_hot.
+   * - R5
+     - An off-centre pair rests AOUT 21 to 67 mV away from VREF_A, more than the cascodes' DC
+       margin allows.
+     - serious
+     - The SENSE side is two units of the IN side's size, so both sides run at one current
+       density and AOUT rests 5.1 mV from VREF_A at worst.
+     - ``dcop`` in both ranges, rows ``aout_offset`` and ``dc_margin``.

@@ -22,10 +22,10 @@ XMG  NS   GN    VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24
 XC1  NS   GN  sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6
 XCF  AOUT GN  sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
-* High range: a second feedback MIM switched in parallel, about 2.25 C_F in all, so A_V falls to
-* about 7.5 and the reset loop's gain falls with it. The switch sits on the GN side, where its
-* V_GS is about 1 V at 1.62 V; when off, FX floats near VSS behind a 0.9 fF junction, which
-* leaves AOUT's load and the low range's gain as they were.
+* High range: a second feedback MIM switched in parallel, about 2.2 C_F in all, so A_V falls from
+* about 20 to 9.5 and the reset loop's gain falls with it. The switch sits on the GN side, where
+* its V_GS is about 1 V at 1.62 V. When off, FX floats 5 to 84 mV above VSS behind at most 0.15 pA,
+* so AOUT's load and the low range's gain stay as they were.
 XCF2 AOUT FX  sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8
 XSWF FX   RANGE GN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -1,14 +1,14 @@
 # wradcount pixel channel
 
-wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It takes the charge of a single hit on a silicon sensor diode, fires a discriminator pulse whose width grows linearly with the charge, and counts that width in cycles of a 40 MHz clock into a 6-bit time-over-threshold (ToT) code with a hit flag. Two charge ranges are selected by a pin, 0.8 to 8 ke- and 4 to 40 ke-, with an untrimmed threshold near 500 e-.
+wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It takes the charge of a single hit on a silicon sensor diode, fires a discriminator pulse whose width grows linearly with the charge, and counts that width in cycles of a 40 MHz clock into a 6-bit time-over-threshold (ToT) code with a hit flag. Two charge ranges are selected by a pin, 0.8 to 8 ke- with an untrimmed threshold near 500 e-, and 4 to 40 ke- with a threshold near 1.35 ke-.
 
-The channel is analog SPICE on the kit's 1.8 V devices and MIM capacitors: a capped PMOS reset steered by an NMOS pair, a current-reuse amplifier with a gain of about 20, a MIM coupling with a subthreshold bias device, a two-stage discriminator with a current-set threshold, and a mirror bias tree. The counter (`wrc_tot_counter`) is synthesisable SystemVerilog that also times the channel's settling after reset, enable and range changes.
+The channel is analog SPICE on the kit's 1.8 V devices and MIM capacitors: a capped PMOS reset steered by an NMOS pair, a current-reuse amplifier with a gain of about 20 in the low range and 9.5 in the high range, a MIM coupling with a subthreshold bias device, a two-stage discriminator with a current-set threshold, and a mirror bias tree. The counter (`wrc_tot_counter`) is synthesisable SystemVerilog that also times the channel's settling after reset, enable and range changes.
 
 ```
  sensor   +-[reset]<---------+
  20 fF ---IN                 |
           +-[amplifier]----AOUT--[coupling]--DIN--[discriminator]--DOUT--[counter]--TOT[5:0], HIT
-                                     ^                                       |
+               ^ RANGE               ^                                       |
                                      +------------- SETTLE ------------------+
 ```
 
@@ -42,9 +42,13 @@ The counter (`wrc_tot_counter`):
 
 ## Operation
 
-A hit of charge Q pulls IN down by about Q/25 fF. The amplifier copies the drop to AOUT about 20 times larger, and the coupling passes it on to DIN. The reset recharges IN at a constant current I_RST, about 1.3 nA in the low range and 5.9 nA in the high range, so DIN falls back along a straight ramp and DOUT stays high for a time proportional to the charge above threshold, about 135 ns per ke- in the low range and 29.5 ns per ke- in the high range at typical. The counter counts the CLK cycles in which the synchronised DOUT is high, stops at 63, and sets HIT once the pulse has ended. A pulse shorter than one cycle still gives HIT, with a code of 0 or 1.
+A hit of charge Q pulls IN down by about Q/25 fF. The amplifier copies the drop to AOUT, and the coupling passes it on to DIN. The reset recharges IN at a constant current I_RST, about 1.3 nA in the low range and 5.9 nA in the high range, so DIN falls back along a straight ramp and DOUT stays high for a time proportional to the charge above threshold, about 138 ns per ke- in the low range and 28.7 ns per ke- in the high range at typical. The counter counts the CLK cycles in which the synchronised DOUT is high, stops at 63, and sets HIT once the pulse has ended. A pulse shorter than one cycle still gives HIT, with a code of 0 or 1.
 
-The low range reads a code of about 8 at 800 e- and 51 at its 8 ke- top, the high range about 8 at 4 ke- and 53 at 40 ke-. Charges well above the range top (20 ke- in the low range, 80 ke- in the high range) read 63 with HIT set. A hit arriving while HIT is set is ignored, so the code must be read and CLEAR pulsed for one CLK cycle before the next hit counts.
+The low range reads a code of about 7 at 800 e- and 51 at its 8 ke- top, the high range about 8 at 4 ke- and 51 at 40 ke-. Charges well above the range top (20 ke- in the low range, 80 ke- in the high range) read 63 with HIT set. A hit arriving while HIT is set is ignored, so the code must be read and CLEAR pulsed for one CLK cycle before the next hit counts.
+
+### Why the high range's threshold is higher
+
+RANGE selects the reset current and, in the amplifier, a second feedback capacitor in parallel with the first. The larger feedback capacitance lowers the amplifier's gain from about 20 to about 9.5, which keeps the reset loop's crossover at about twice the low range's although I_RST is 4.5 times larger, and so keeps the loop stable. The discriminator's threshold is a fixed voltage at DIN, the same in both ranges, so with the lower gain it takes more charge to reach it. The high range's threshold is therefore about 2.7 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above that range's ENC, against about 10 times in the low range, so noise alone fires it even less often than the low range's threshold. For example, a 1 ke- hit fires the low range but not the high range, and a 4 ke- hit reads a code of about 8 in the high range.
 
 ### Blanking
 
@@ -55,57 +59,67 @@ The counter holds SETTLE high and ignores DOUT for a fixed number of CLK cycles 
 | RST_N released, or EN rising | 4000 cycles (100 us) | 4400 cycles (110 us) |
 | RANGE changed, either way | 500 cycles (12.5 us) | 800 cycles (20 us) |
 
-The long wait covers the recharge of IN at I_RST after power-up or a long EN low, which took up to 72.9 us at ss_cold and 72.2 us at the crossings. A RANGE change settles AOUT within 6.2 us. Both waits are counted from the pin edge and end on CLK edge N + 1. A RANGE change during the long wait restarts the long wait. While EN is low, SETTLE is high, nothing is caught, and a latched HIT with its code is kept.
+The long wait covers the recharge of IN at I_RST after power-up or a long EN low, which took up to 71.5 us (ss_cold) and 70.9 us at the crossings. A RANGE change settles AOUT within 6.2 us (ss_hot). The switched capacitor's charge at a RANGE edge can fire one DOUT pulse, which the 800-cycle mask ignores. Both waits are counted from the pin edge and end on CLK edge N + 1. A RANGE change during the long wait restarts the long wait. While EN is low, SETTLE is high, nothing is caught, and a latched HIT with its code is kept.
 
 ## Electrical characteristics
 
 Test conditions, unless a row says otherwise: sensor of 20 fF with 100 pA of leakage, IBIAS of 100 nA through 10 GOhm, CLK at 40 MHz through 1 kOhm with 0.5 ns edges, charge delivered in 1 ns, DOUT loaded by one `sky130_fd_sc_hd__buf_2`, and the counter running in Icarus through ngspice's d_cosim. Min and max are taken over four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ss_hot (ss, 1.62 V, 70 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Typical is tt.
 
-Every figure below comes from the whole run of `.ci/run` on a clean clone of commit b8c5bf8 on 2026-12-21, and a second whole run on commit 1007d3f gave the same figures. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "extracted". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
+Every figure below comes from the whole run of `.ci/run` on a clean clone of commit 455b92f on 2026-12-21. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "mixed". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.8 | 1.98 | V | specification |
 | Temperature | | 0 | 27 | 70 | C | specification |
-| Quiescent power | tt, 1.8 V, 27 C | | 10.7 | | uW | extracted |
-| ENC | low range, from .noise | 51.5 | 54.2 | 59.6 | e- rms | extracted |
-| Threshold | low range, no mismatch | 482.3 | 499.9 | 540.9 | e- | extracted |
-| Threshold dispersion, sigma | 40 mismatch samples, 69.3 at ss_cold and 69.7 at ss_hot | | | 69.7 | e- | extracted |
-| Threshold over the 40 samples | ss_cold / ss_hot | 324 / 365 | | 632 / 667 | e- | extracted |
-| DOUT delay | 800 e- | 56.3 | 56.3 | 63.8 | ns | extracted |
-| DOUT delay | 20 ke- | 22.8 | 26.8 | 32.3 | ns | extracted |
-| Time walk | 800 e- to 20 ke- | 25.6 | 29.5 | 36.0 | ns | extracted |
-| Input capacitance | 2 ns into an 800 e- hit | 25.4 | 25.4 | 25.6 | fF | extracted |
-| Reset current I_RST | low range | 1.22 | 1.30 | 1.34 | nA | extracted, model bench's block run |
-| Reset current I_RST | high range | 5.51 | 5.88 | 6.04 | nA | extracted, model bench's block run |
-| DOUT width at 5 ke- | low range, zero leakage | 742.4 | 755.4 | 788.9 | ns | extracted |
-| ToT slope | low range, zero leakage | 132.4 | 135.0 | 143.4 | ns/ke- | model |
-| ToT slope | high range, zero leakage | 29.0 | 29.5 | 31.4 | ns/ke- | model |
-| ToT INL | low range, percent of range top | | 0.64 | 1.18 | % | model |
-| ToT INL | high range, percent of range top | | 0.21 | 0.32 | % | model |
-| Model against transistors | DOUT width at 5 ke-, low range | | 1.18 | 1.29 | % | model and extracted |
-| Code at the range top | 8 ke-, low range | 50 | 51 | 55 | | extracted |
-| Code at the range top | 40 ke-, high range | 52 | 53 | 57 | | extracted |
-| Reset loop phase margin | low range, SETTLE low or high | 43.7 | 46.8 | 55.9 | deg | extracted |
-| Reset loop phase margin | high range, SETTLE low or high | 36.0 | 38.1 | 41.6 | deg | extracted |
-| Coupling time constant | small step at AOUT | 29.9 | 32.7 | 39.9 | us | extracted, model bench's block run |
-| AOUT settling | after the supply ramp or 1 ms of EN low | | 64.2 | 72.9 | us | extracted |
-| AOUT settling | after a RANGE edge | | 4.9 | 6.2 | us | extracted |
-| DIN step when SETTLE falls | | 1.3 | 2.2 | 3.5 | mV | extracted |
-| Saturation margin | every conducting channel device | 53.4 | 95.9 | | mV | extracted |
-| AOUT against VREF_A at rest | | | 4.4 | 7.4 | mV | extracted |
+| Quiescent power | tt, 1.8 V, 27 C | | 10.7 | | uW | mixed |
+| ENC | low range, from .noise | 48.0 | 50.1 | 54.4 | e- rms | mixed |
+| ENC | high range, from .noise | 67.2 | 70.2 | 75.8 | e- rms | mixed |
+| Threshold | low range, no mismatch | 479.4 | 494.0 | 535.1 | e- | mixed |
+| Threshold | high range, no mismatch | 1259.4 | 1315.6 | 1409.4 | e- | mixed |
+| Threshold dispersion, sigma | low range, 40 mismatch samples, 56.4 at ss_cold and 57.9 at ss_hot | | | 57.9 | e- | mixed |
+| Threshold dispersion, sigma | high range, 40 mismatch samples, 148.1 at ss_cold and 148.8 at ss_hot | | | 148.8 | e- | mixed |
+| Threshold over the 40 samples | low range, ss_cold / ss_hot | 324 / 359 | | 617 / 658 | e- | mixed |
+| Threshold over the 40 samples | high range, ss_cold / ss_hot | 922 / 978 | | 1634 / 1709 | e- | mixed |
+| DOUT delay | 800 e- | 54.3 | 54.3 | 61.8 | ns | mixed |
+| DOUT delay | 20 ke- | 23.3 | 27.3 | 32.3 | ns | mixed |
+| Time walk | 800 e- to 20 ke- | 24.5 | 27.0 | 33.6 | ns | mixed |
+| Input capacitance | 2 ns into an 800 e- hit | 25.4 | 25.4 | 25.5 | fF | mixed |
+| Charge gain at DIN | low range | 75.2 | 77.8 | 78.4 | uV/e- | mixed |
+| Charge gain at DIN | high range | 33.7 | 34.8 | 35.3 | uV/e- | mixed |
+| Reset current I_RST | low range | 1.22 | 1.30 | 1.34 | nA | mixed, model bench's block run |
+| Reset current I_RST | high range | 5.51 | 5.88 | 6.04 | nA | mixed, model bench's block run |
+| DOUT width at 5 ke- | low range, zero leakage | 736.8 | 750.1 | 785.8 | ns | mixed |
+| ToT slope | low range, zero leakage | 134.6 | 138.0 | 147.3 | ns/ke- | model |
+| ToT slope | high range, zero leakage | 28.0 | 28.7 | 30.8 | ns/ke- | model |
+| ToT INL | low range, percent of range top |  | 0.71 | 1.34 | % | model |
+| ToT INL | high range, percent of range top |  | 0.67 | 0.82 | % | model |
+| Model against transistors | DOUT width at 5 ke-, low range |  | 0.58 | 0.58 | % | model and mixed |
+| Code at the range top | 8 ke-, low range | 50 | 51 | 55 |  | mixed |
+| Code at the range top | 40 ke-, high range | 50 | 51 | 55 |  | mixed |
+| Reset loop phase margin | low range, worse of SETTLE low and high | 52.7 | 53.3 | 56.4 | deg | mixed |
+| Reset loop phase margin | high range, worse of SETTLE low and high | 60.2 | 61.2 | 64.7 | deg | mixed |
+| Reset loop crossover | low range, SETTLE low | 1.78 | 2.12 | 2.12 | MHz | mixed |
+| Reset loop crossover | high range, SETTLE low | 3.55 | 4.36 | 4.36 | MHz | mixed |
+| Amplifier's own loop phase margin | low range | 135.6 | 138.0 | 138.6 | deg | mixed |
+| Amplifier's own loop phase margin | high range | 118.8 | 120.9 | 120.9 | deg | mixed |
+| Coupling time constant | small step at AOUT | 29.6 | 32.7 | 39.4 | us | mixed, model bench's block run |
+| AOUT settling | after the supply ramp or 1 ms of EN low |  | 62.9 | 71.5 | us | mixed |
+| AOUT settling | after a RANGE edge |  | 4.8 | 6.2 | us | mixed |
+| DIN step when SETTLE falls |  | 1.3 | 2.2 | 3.5 | mV | mixed |
+| Saturation margin | every conducting channel device | 56.1 | 95.9 |  | mV | mixed |
+| AOUT against VREF_A at rest |  |  | 3.4 | 5.1 | mV | mixed |
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
 
-The reset loop misses its 45 degree margin in the high range at every corner, and most at ff_hot with SETTLE high. No code in the whole-channel runs was wrong at any corner, but the row stays open. The threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (420.8 to 596.6 e-), because it follows the poly resistor's corner. Both are listed in `signoff/pending`, each with three recorded attempts in `doc/attempts/`.
+The low range's threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (423.7 to 584.9 e-), because it follows the poly resistor's corner. They are listed in `signoff/pending`, with three recorded attempts in `doc/attempts/`.
 
-The model was also compared with the transistors from 4 to 40 ke- in the high range at ss_cold (`make model-high`, run on 2026-12-21 on the sources of commit b8c5bf8 with the extracted blocks): the model's DOUT width was 1.35, 0.63, 1.10, 1.94 and 3.14% short at 4, 10, 20, 30 and 40 ke- (201.1 against 198.4 ns at 4 ke-, 1375.5 against 1332.3 ns at 40 ke-).
+The model was also compared with the transistors from 4 to 40 ke- in the high range at ss_cold (`make model-high`, run on 2026-12-21 on the sources of commit ab68e22, mixed): the model's DOUT width was 10.3, 1.29, 1.43, 2.59 and 3.96% short at 4, 10, 20, 30 and 40 ke- (193.4 against 173.4 ns at 4 ke-, 1345.1 against 1291.9 ns at 40 ke-).
 
 The counter was routed by the stock OpenROAD flow on sky130hd (`make flow`) in 221 cells plus taps and fill on a die of 79.7 x 79.7 um, with no routing or antenna violation.
 
 ## Curves
 
-The curves are drawn by `make datasheet` from typical runs of the benches `tot`, `waves`, `model` and `noise` and from a 40-sample mismatch run of `threshold` at ss_cold, on the extracted amplifier, coupling and discriminator. The pictures in this folder were made on 2026-12-21 from the sources of commit b8c5bf8.
+The curves are drawn by `make datasheet` from typical runs of the benches `tot`, `waves`, `model` and `noise` and from a 40-sample mismatch run of `threshold` at ss_cold, mixed. The pictures in this folder were made on 2026-12-21 from the circuits, counter and benches of commit 455b92f.
 
 ![ToT against charge](datasheet_tot.png)
 
@@ -117,7 +131,7 @@ The curves are drawn by `make datasheet` from typical runs of the benches `tot`,
 
 ## Layout
 
-The amplifier (46.2 x 29.7 um), coupling (35.9 x 13.1 um) and discriminator (63.8 x 30.1 um) are drawn with the kit's device generators. Each is DRC clean in Magic and KLayout and matches its schematic in Netgen. The reset and bias tree are not drawn yet.
+The amplifier (46.2 x 29.7 um), coupling (46.0 x 10.4 um) and discriminator (63.8 x 28.9 um) are drawn with the kit's device generators. Each is DRC clean in Magic and KLayout and matches its schematic in Netgen. The reset and bias tree are not drawn yet.
 
 ![amplifier](layout_wrc_amplifier.png)
 ![coupling](layout_wrc_coupling.png)
