@@ -361,7 +361,7 @@ schematics), unless a row names another run.
    * - 28
      - ENC is 59.6 e- at ff_hot against 60 e-.
      - serious
-     - Three changes, each screened with the noise bench at ff_hot on the schematic. VCASN and
+     - Three changes, each screened with the noise bench at ff_hot with the amplifier and coupling as schematics and the discriminator extracted. VCASN and
        VREF_A got 15 x 15 um MIMs, because VCASN moves with the signal through the cascode's C_gs
        (the charge gain at DIN rose 5% and ENC fell by 3 e-). RG of the amplifier's DC path is
        bootstrapped to NS by a 5 x 5 um MIM, so XMRD's channel noise no longer reaches NS through
@@ -375,7 +375,7 @@ schematics), unless a row names another run.
      - Most of it was the model, not the circuit. The bias tree's mirrors were written with
        ``m``, and copies made with ``m`` share one mismatch draw, so the threshold current's 24
        units moved as one device. Written unit by unit they draw independently, as a drawn
-       mirror does, and the sigma at ss_hot fell from 70.2 to 54.4 e- on the schematic with no
+       mirror does, and the sigma at ss_hot fell from 70.2 to 54.4 e- with the amplifier and coupling as schematics and no
        other change (``signoff sim`` with 40 samples, sources of commit e48b710 and a copy with
        the units split). The threshold current is now 22 units, which centres the extracted
        threshold. Sigma is 56.4 at ss_cold and 57.9 at ss_hot e- with CI's seeds.

@@ -86,7 +86,7 @@ The amplifier is a feedback amplifier of its own, and its feedback factor grows 
 
 ### Noise and threshold
 
-The ENC went from 59.6 e- to 54.4 e- (ff_hot) at worst through three changes, each screened with the noise bench at ff_hot on the schematic. VCASN and VREF_A now carry 15 x 15 um MIMs. VCASN moves with the signal through the cascode's C_gs, and its decoupling raised the charge gain at DIN by 5%. RG of the amplifier's DC path is bootstrapped to NS by a 5 x 5 um MIM, so the diode XMRD's channel noise no longer reaches NS through XMR's gate. The third is the x = 1/3 tail above. The high range's ENC is 75.8 e- (ff_hot) at worst, about 1.4 times the low range's. Its charge gain at DIN is 2.2 times lower, but the lower amplifier gain also lowers the noise at DIN by about 1.6 times.
+The ENC went from 59.6 e- to 54.4 e- (ff_hot) at worst through three changes, each screened with the noise bench at ff_hot with the amplifier and coupling as schematics and the discriminator extracted. VCASN and VREF_A now carry 15 x 15 um MIMs. VCASN moves with the signal through the cascode's C_gs, and its decoupling raised the charge gain at DIN by 5%. RG of the amplifier's DC path is bootstrapped to NS by a 5 x 5 um MIM, so the diode XMRD's channel noise no longer reaches NS through XMR's gate. The third is the x = 1/3 tail above. The high range's ENC is 75.8 e- (ff_hot) at worst, about 1.4 times the low range's. Its charge gain at DIN is 2.2 times lower, but the lower amplifier gain also lowers the noise at DIN by about 1.6 times.
 
 The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. The threshold sigma fell from 69.7 to 57.9 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
 
