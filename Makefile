@@ -68,7 +68,7 @@ signoff: all
 CROSSINGS = ss_fast_supply_cold,ff_slow_supply_hot,ff_slow_supply_cold,sf_slow_supply_hot,fs_slow_supply_hot,ss_low_passives_hot,ff_high_passives_cold
 
 crossings: all
-	$(SIGNOFF) sim crossings/crossings.toml dcop loop amp_loop threshold walk hit settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml dcop loop amp_loop threshold walk hit settle sink --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # The channel on a second schedule of hits, outside CI
 channel2: all
