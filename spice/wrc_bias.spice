@@ -8,7 +8,9 @@ XIR1 RNGB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 XIR2 RNGB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Master PMOS diode, the 100 nA unit of every PMOS copy
-XSW0 VBM  ENB    IBIAS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The enable switch is an NMOS, because its gate drive is then the master's V_SG, 0.93 V or more.
+* A PMOS switch's gate drive is VBM, 0.52 V at ss, 1.62 V and 0 C, under its threshold.
+XSW0 VBM  EN     IBIAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM0  VBM  VBM    VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFM VBM  EN     VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
