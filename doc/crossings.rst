@@ -4,7 +4,7 @@ Crossings of the specification's ranges
 The four corners in CI move resistors and capacitors with the transistors and tie the supply to
 the process (ss at 1.62 V, ff at 1.98 V). The crossings below break those ties. Each block's
 shortest bench was run once at each crossing, without mismatch, by ``make crossings``, which is
-``signoff sim crossings/crossings.toml dcop loop amp_loop threshold walk hit settle --corner ... --samples 0``.
+``signoff sim crossings/crossings.toml dcop loop amp_loop threshold walk hit settle sink --corner ... --samples 0``.
 The configuration ``crossings/crossings.toml`` includes ``signoff/wradcount.toml`` and adds the
 corners, so CI never runs them.
 
@@ -131,6 +131,11 @@ The limits are those of the project's rows in CI: AOUT settled within the counte
 100 us after the supply ramp or 1 ms of EN low, and of 12.5 us after a RANGE edge, and DIN within
 5 mV of VREF_D once SETTLE falls.
 
+The settle bench was rerun at the seven crossings on 2026-12-22 on the sources of commit aa5cd10,
+mixed, after the IBIAS enable switch became an NMOS. Against the run on commit 0f7e62e only the
+power-up settling moved, 0.7 to 5.5 us shorter. The other columns moved by less than 0.2 us and
+0.1 mV.
+
 .. list-table::
    :header-rows: 1
 
@@ -139,34 +144,85 @@ The limits are those of the project's rows in CI: AOUT settled within the counte
      - AOUT settling, RANGE edges (us)
      - DIN step when SETTLE falls (mV)
    * - ss_fast_supply_cold
-     - 54.4 / 70.9
+     - 48.9 / 70.9
      - 4.5
      - 2.5
    * - ff_slow_supply_hot
-     - 36.8 / 54.6
+     - 36.1 / 54.6
      - 5.3
      - 2.1
    * - ff_slow_supply_cold
-     - 45.8 / 62.5
+     - 42.7 / 62.4
      - 4.0
      - 2.0
    * - sf_slow_supply_hot
-     - 42.4 / 58.2
+     - 39.7 / 58.2
      - 5.5
      - 2.0
    * - fs_slow_supply_hot
-     - 41.9 / 58.5
+     - 39.9 / 58.5
      - 6.0
      - 1.5
    * - ss_low_passives_hot
-     - 41.9 / 56.8
+     - 38.5 / 56.7
      - 5.6
      - 1.8
    * - ff_high_passives_cold
-     - 48.6 / 68.1
+     - 46.2 / 68.1
      - 4.2
      - 2.6
 
 The longest wait at any crossing, 70.9 us after EN rises at ss_fast_supply_cold, is close to the
 71.5 us of ss_cold in the whole CI run on commit 455b92f, so the 100 us of SETTLE keeps about 28 us in hand everywhere. DIN was
 back within 5 mV of VREF_D within 0.03 us of SETTLE falling at every crossing.
+
+IBIAS from a transistor sink at the crossings
+---------------------------------------------
+
+The ``sink`` bench runs the channel with IBIAS drawn by a kit NMOS mirror (two nfet_01v8 of W 2,
+L 4 copying 100 nA, with 10 GOhm and 50 fF on the pin) beside one with the ideal source, and hits
+both with 800 e- and 5 ke- in the low range with 100 pA of leakage. It was run at the seven
+crossings on the sources of commit aa5cd10, mixed, with ``signoff sim crossings/crossings.toml
+sink --corner ... --samples 0``. The rows are one pulse for each hit with the mirror, and the
+pin at or above VSS with the ideal source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - IBIAS pin, ideal source / mirror (mV)
+     - Pulses at 800 e- / 5 ke-, mirror
+     - DOUT width at 5 ke-, mirror / ideal source (ns)
+   * - ss_fast_supply_cold
+     - 884.3 / 882.2
+     - 1 / 1
+     - 781.0 / 808.2
+   * - ff_slow_supply_hot
+     - 658.5 / 657.4
+     - 1 / 1
+     - 806.0 / 820.7
+   * - ff_slow_supply_cold
+     - 548.3 / 548.4
+     - 1 / 1
+     - 851.0 / 851.0
+   * - sf_slow_supply_hot
+     - 600.2 / 599.3
+     - 1 / 1
+     - 786.1 / 795.6
+   * - fs_slow_supply_hot
+     - 691.3 / 690.3
+     - 1 / 1
+     - 816.0 / 830.7
+   * - ss_low_passives_hot
+     - 632.2 / 631.5
+     - 1 / 1
+     - 811.1 / 819.1
+   * - ff_high_passives_cold
+     - 908.4 / 905.8
+     - 1 / 1
+     - 771.0 / 803.2
+
+The pin sits on the master's gate, VDD less one PMOS V_SG, so the enable switch's gate drive is
+that V_SG, 0.93 V or more (fs_slow_supply_hot). The mirror's 5 ke- pulse is up to 4.0 % shorter
+than the ideal source's (ff_high_passives_cold), because with its drain at 0.9 V the mirror
+carries a few percent more than 100 nA.

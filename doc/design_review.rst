@@ -411,6 +411,12 @@ schematics), unless a row names another run.
      - serious
      - The counter and its wrapper are compiled at 1 ns/100 ps, and d_cosim gives the counter's outputs 6 ns of delay, more than the decks' largest step of 5 ns, so it never has to ask ngspice to redo a step that the counter has run past. The counter at its clock is unchanged. A second schedule of 13 hits at charges no CI bench uses gave errors 0 at ss_hot and tt (README). The review's failing run could not be reproduced with the old build, so the fix rests on the d_cosim and shim sources, not on a count of reversals.
      - The channel bench with a second schedule of hits at ss_hot and tt (README).
+   * - 35
+     - The PMOS enable switch to IBIAS has 0.53 V of gate drive at ss_cold, so a transistor sink
+       leaves the channel dead.
+     - fatal
+     - An NMOS switch on EN, whose gate drive is the master's V_SG (0.93 V or more).
+     - ``sink`` rows.
 
 Review of the second reset loop
 -------------------------------

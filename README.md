@@ -31,6 +31,8 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | One pulse at 800 e-, 40 samples (`hit`) | 1 | 1 in every sample | | met |
 | No pulse at 0 e-, 40 samples | 0 | 0 in every sample | | met |
 | One pulse at 1.1 and 1.3 times each sample's threshold, both ranges (project rows) | 1 | 1 in every sample | | met |
+| One pulse at 800 e- and at 5 ke- with IBIAS drawn by a kit NMOS mirror (`sink`, project rows) | 1 | 1 at every corner | 1 | met |
+| IBIAS pin voltage with the ideal 100 nA source (project row) | at least 0 mV | 524.4 mV (ss_cold) | 757.9 mV | met |
 | Time walk, 800 e- to 20 ke- (`walk`) | 40 ns | 33.6 ns (ss_hot) | 27.0 ns | met, stretch of 25 ns missed |
 | Quiescent power (`power`) | 12 uW | | 10.7 uW | met, stretch of 6 uW missed |
 | Reset loop phase margin, worse range, SETTLE low or high (`loop`) | 45 deg | 52.7 deg (ff_hot) | 53.3 deg | met |
@@ -69,6 +71,7 @@ Figures printed beside the rows in the same run:
 | DOUT delay at 800 e- and 20 ke- (ns) | 54.3, 27.3 | 56.8, 32.3 | 61.8, 28.1 | 55.3, 23.3 |
 | Range tops, low / high (codes at 8 and 40 ke-) | 51 / 51 | 55 / 55 | 50 / 52 | 50 / 50 |
 | DOUT width at 5 ke-, transistors / model (ns) | 750.1 / 745.7 | 785.8 / 783.5 | 736.8 / 733.7 | 745.3 / 741.0 |
+| DOUT width at 5 ke- with 100 pA, IBIAS from the NMOS mirror / the ideal source (ns) | 790.2 / 807.6 | 842.0 / 842.2 | 781.1 / 790.0 | 761.0 / 798.6 |
 | I_RST, low / high range (nA) | 1.30 / 5.88 | 1.22 / 5.51 | 1.31 / 5.74 | 1.34 / 6.04 |
 | SETTLE high level in the start-up run (V) | 1.88 | 1.70 | 1.70 | 2.07 |
 

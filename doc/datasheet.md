@@ -19,7 +19,7 @@ The channel (`wrc_channel`):
 | Pin | Direction | Function |
 |---|---|---|
 | IN | analog | sensor node; the sensor diode and its leakage connect here |
-| IBIAS | analog | reference current, 100 nA drawn out of the pin by the system |
+| IBIAS | analog | reference current, 100 nA drawn out of the pin by the system. The pin sits one PMOS V_SG below VDD (IBIAS pin voltage below) and is disconnected while EN is low |
 | RANGE | input | high selects the high range (4 to 40 ke-), low the low range |
 | EN | input | high biases the channel; low turns the bias tree off |
 | SETTLE | input | from the counter; high closes the settle switch from DIN to its rest level |
@@ -72,6 +72,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Supply voltage | | 1.62 | 1.8 | 1.98 | V | specification |
 | Temperature | | 0 | 27 | 70 | C | specification |
 | Quiescent power | tt, 1.8 V, 27 C | | 10.7 | | uW | mixed |
+| IBIAS pin voltage | 100 nA, EN high | 0.52 | 0.76 | 1.02 | V | mixed |
 | ENC | low range, from .noise | 48.0 | 50.1 | 54.4 | e- rms | mixed |
 | ENC | high range, from .noise | 67.2 | 70.2 | 75.8 | e- rms | mixed |
 | Threshold | low range, no mismatch | 479.4 | 494.0 | 535.1 | e- | mixed |
@@ -110,6 +111,8 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | AOUT against VREF_A at rest |  |  | 3.4 | 5.1 | mV | mixed |
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
+
+The `sink` bench draws IBIAS with a kit NMOS mirror (two nfet_01v8 of W 2, L 4) in place of the ideal source. The channel then gave one pulse at 800 e- and at 5 ke- at every corner, and its 5 ke- width was at most 4.7 % shorter (ff_hot), because the mirror carries a few percent more than 100 nA with its drain at the pin's voltage. The same held at the seven crossings of `doc/crossings.rst`.
 
 The low range's threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (423.7 to 584.9 e-), because it follows the poly resistor's corner. They are listed in `signoff/pending`, with three recorded attempts in `doc/attempts/`.
 
