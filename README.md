@@ -25,7 +25,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Channel with counter at every corner | 0 | 0 at every corner | 0 | met |
 | ENC, low range, 100 pA (`noise`) | 60 e- | 54.4 e- (ff_hot) | 50.1 e- | met, stretch of 30 e- missed |
 | ENC, high range, 100 pA (project row) | 85 e- | 75.8 e- (ff_hot) | 70.2 e- | met |
-| Threshold dispersion, sigma (`threshold`, 40 samples) | 80 e- | 57.9 e- (ss_hot) | | met |
+| Threshold dispersion, sigma, over the 40 fixed seeds of CI (`threshold`) | 80 e- | 57.9 e- (ss_hot) | | met |
 | Nominal threshold, low range, every corner (project row) | 450 to 550 e- | 479.4 to 535.1 e- | 494.0 e- | met |
 | Nominal threshold, high range, every corner (project row) | 900 to 2000 e- | 1259.4 to 1409.4 e- | 1315.6 e- | met |
 | One pulse at 800 e-, 40 samples (`hit`) | 1 | 1 in every sample | | met |
@@ -34,7 +34,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | One pulse at 800 e- and at 5 ke- with IBIAS drawn by a kit NMOS mirror (`sink`, project rows) | 1 | 1 at every corner | 1 | met |
 | IBIAS pin voltage with the ideal 100 nA source (project row) | at least 0 mV | 524.4 mV (ss_cold) | 757.9 mV | met |
 | Time walk, 800 e- to 20 ke- (`walk`) | 40 ns | 33.6 ns (ss_hot) | 27.0 ns | met, stretch of 25 ns missed |
-| Quiescent power (`power`) | 12 uW | | 10.7 uW | met, stretch of 6 uW missed |
+| Quiescent power, analog channel, the counter not included (`power`) | 12 uW | | 10.7 uW | met, stretch of 6 uW missed |
 | Reset loop phase margin, worse range, SETTLE low or high (`loop`) | 45 deg | 52.7 deg (ff_hot) | 53.3 deg | met |
 | Amplifier's own loop phase margin (`amp_loop`, project row) | 45 deg | 118.8 deg (ss_hot) | 120.9 deg | met |
 | False hits after power-up, EN and RANGE (`startup`) | 0 | 0 at every corner | 0 | met |
@@ -91,7 +91,7 @@ The amplifier is a feedback amplifier of its own, and its feedback factor grows 
 
 The ENC went from 59.6 e- to 54.4 e- (ff_hot) at worst through three changes, each screened with the noise bench at ff_hot with the amplifier and coupling as schematics and the discriminator extracted. VCASN and VREF_A now carry 15 x 15 um MIMs. VCASN moves with the signal through the cascode's C_gs, and its decoupling raised the charge gain at DIN by 5%. RG of the amplifier's DC path is bootstrapped to NS by a 5 x 5 um MIM, so the diode XMRD's channel noise no longer reaches NS through XMR's gate. The third is the x = 1/3 tail above. The high range's ENC is 75.8 e- (ff_hot) at worst, about 1.4 times the low range's. Its charge gain at DIN is 2.2 times lower, but the lower amplifier gain also lowers the noise at DIN by about 1.6 times.
 
-The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. The threshold sigma fell from 69.7 to 57.9 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
+The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. Over the 40 fixed seeds of CI the threshold sigma fell from 69.7 to 57.9 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). A sigma from 40 samples carries about 11 % statistical error, so these are figures of CI's seeds, not a bound on the circuit's dispersion. The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
 
 ### Co-simulation
 

@@ -21,7 +21,7 @@ The channel (`wrc_channel`):
 | IN | analog | sensor node; the sensor diode and its leakage connect here |
 | IBIAS | analog | reference current, 100 nA drawn out of the pin by the system. The pin sits one PMOS V_SG below VDD (IBIAS pin voltage below) and is disconnected while EN is low |
 | RANGE | input | high selects the high range (4 to 40 ke-), low the low range |
-| EN | input | high biases the channel; low turns the bias tree off |
+| EN | input | high biases the channel, low turns the bias tree off. When EN falls the supply current first rises well above the enabled current and decays over milliseconds, so EN is no fast power-down |
 | SETTLE | input | from the counter; high closes the settle switch from DIN to its rest level |
 | DOUT | output | discriminator pulse, rail to rail, for one standard-cell input |
 | AOUT | analog | amplifier output, for observation only; any load adds to the amplifier's pole |
@@ -71,16 +71,16 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.8 | 1.98 | V | specification |
 | Temperature | | 0 | 27 | 70 | C | specification |
-| Quiescent power | tt, 1.8 V, 27 C | | 10.7 | | uW | mixed |
+| Quiescent power | tt, 1.8 V, 27 C, analog channel, the counter not included | | 10.7 | | uW | mixed |
 | IBIAS pin voltage | 100 nA, EN high | 0.52 | 0.76 | 1.02 | V | mixed |
 | ENC | low range, from .noise | 48.0 | 50.1 | 54.4 | e- rms | mixed |
 | ENC | high range, from .noise | 67.2 | 70.2 | 75.8 | e- rms | mixed |
 | Threshold | low range, no mismatch | 479.4 | 494.0 | 535.1 | e- | mixed |
 | Threshold | high range, no mismatch | 1259.4 | 1315.6 | 1409.4 | e- | mixed |
-| Threshold dispersion, sigma | low range, 40 mismatch samples, 56.4 at ss_cold and 57.9 at ss_hot | | | 57.9 | e- | mixed |
-| Threshold dispersion, sigma | high range, 40 mismatch samples, 148.1 at ss_cold and 148.8 at ss_hot | | | 148.8 | e- | mixed |
-| Threshold over the 40 samples | low range, ss_cold / ss_hot | 324 / 359 | | 617 / 658 | e- | mixed |
-| Threshold over the 40 samples | high range, ss_cold / ss_hot | 922 / 978 | | 1634 / 1709 | e- | mixed |
+| Threshold dispersion, sigma | low range, over the 40 fixed seeds of CI, 56.4 at ss_cold and 57.9 at ss_hot | | | 57.9 | e- | mixed |
+| Threshold dispersion, sigma | high range, over the 40 fixed seeds of CI, 148.1 at ss_cold and 148.8 at ss_hot | | | 148.8 | e- | mixed |
+| Threshold over the 40 fixed seeds of CI | low range, ss_cold / ss_hot | 324 / 359 | | 617 / 658 | e- | mixed |
+| Threshold over the 40 fixed seeds of CI | high range, ss_cold / ss_hot | 922 / 978 | | 1634 / 1709 | e- | mixed |
 | DOUT delay | 800 e- | 54.3 | 54.3 | 61.8 | ns | mixed |
 | DOUT delay | 20 ke- | 23.3 | 27.3 | 32.3 | ns | mixed |
 | Time walk | 800 e- to 20 ke- | 24.5 | 27.0 | 33.6 | ns | mixed |
@@ -111,6 +111,8 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | AOUT against VREF_A at rest |  |  | 3.4 | 5.1 | mV | mixed |
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
+
+The dispersion rows are the sigma over the 40 fixed seeds of CI. A sigma from 40 samples carries about 11 % statistical error, so another set of 40 seeds can read noticeably higher or lower.
 
 The `sink` bench draws IBIAS with a kit NMOS mirror (two nfet_01v8 of W 2, L 4) in place of the ideal source. The channel then gave one pulse at 800 e- and at 5 ke- at every corner, and its 5 ke- width was at most 4.7 % shorter (ff_hot), because the mirror carries a few percent more than 100 nA with its drain at the pin's voltage. The same held at the seven crossings of `doc/crossings.rst`.
 
