@@ -137,6 +137,31 @@ def test_window_slope_and_decay():
         model.decay_time_constant(time, value, 0.75, 3e-6, 160e-6)
 
 
+def test_decay_floor_stops_the_fit_above_the_residue():
+    # A 4 us decay whose tail settles 30 nV under the baseline, as a fast coupling's does in ngspice.
+    time = np.linspace(0, 100e-6, 10001)
+    value = 0.75 - 30e-9 + 2e-3 * np.exp(-time / 4e-6)
+    with pytest.raises(ValueError, match="crosses"):
+        model.decay_time_constant(time, value, 0.75, 3e-6, 60e-6)
+    assert model.decay_time_constant(time, value, 0.75, 3e-6, 60e-6, floor=0.01) == pytest.approx(4e-6, rel=1e-3)
+    # A falling decay and a slow one, so a swapped sign or a factor of 2 shows.
+    falling = 0.75 - 2e-3 * np.exp(-time / 8e-6)
+    assert model.decay_time_constant(time, falling, 0.75, 3e-6, 60e-6, floor=0.01) == pytest.approx(8e-6, rel=1e-6)
+    # A slow decay never reaches a 1 % floor in the window, so the floor leaves its fit alone.
+    slow = 0.75 + 2e-3 * np.exp(-time / 30e-6)
+    assert (model.decay_time_constant(time, slow, 0.75, 3e-6, 60e-6, floor=0.01)
+            == model.decay_time_constant(time, slow, 0.75, 3e-6, 60e-6))
+    # A wrong baseline still shows as a crossing well above the floor.
+    with pytest.raises(ValueError, match="crosses"):
+        model.decay_time_constant(time, slow, 0.7505, 3e-6, 60e-6, floor=0.01)
+    with pytest.raises(ValueError, match="floor"):
+        model.decay_time_constant(time, slow, 0.75, 3e-6, 60e-6, floor=1.0)
+    with pytest.raises(ValueError, match="floor"):
+        model.decay_time_constant(time, value, 0.75, 3e-6, 60e-6, floor=0.999)
+    with pytest.raises(ValueError):
+        model.decay_time_constant(time, value, float("nan"), 3e-6, 60e-6, floor=0.01)
+
+
 def test_step_time_constant_skips_the_kick():
     time = np.linspace(0, 600e-9, 6001)
     after = time > 100e-9

@@ -122,15 +122,30 @@ def window_slope(time, value, start: float, stop: float) -> float:
     return float(np.polyfit(time, value, 1)[0])
 
 
-def decay_time_constant(time, value, baseline: float, start: float, stop: float) -> float:
-    """Time constant of an exponential decay toward baseline, from a log-linear fit over a window."""
+def decay_time_constant(time, value, baseline: float, start: float, stop: float, floor: float = 0.0) -> float:
+    """Time constant of an exponential decay toward baseline, from a log-linear fit over a window.
+
+    With a floor, the fit ends at the first sample where what is left has fallen
+    under floor times what was left at the window's start, so that a fast decay
+    is fitted above the simulator's residue and not on it. Samples under the
+    floor may sit on either side of the baseline; any above it on the wrong
+    side mean the baseline is wrong.
+    """
     time, value = trace(time, value)
     baseline = _finite("baseline", baseline)
+    floor = _finite("floor", floor)
+    if not 0 <= floor < 1:
+        raise ValueError(f"the floor {floor:g} is not in [0, 1)")
     time, value = _window(time, value, start, stop)
     excess = value - baseline
-    if not ((excess > 0).all() or (excess < 0).all()):
+    loud = np.abs(excess) >= floor * abs(excess[0])
+    if not ((excess[loud] > 0).all() or (excess[loud] < 0).all()):
         raise ValueError("the waveform crosses its baseline inside the window")
-    rate = np.polyfit(time, np.log(np.abs(excess)), 1)[0]
+    quiet = np.flatnonzero(~loud)
+    end = int(quiet[0]) if quiet.size else excess.size
+    if end < 3:
+        raise ValueError("the decay falls under its floor within two samples of the window's start")
+    rate = np.polyfit(time[:end], np.log(np.abs(excess[:end])), 1)[0]
     if not rate < 0:
         raise ValueError("the waveform does not decay toward its baseline")
     return float(-1 / rate)
