@@ -8,10 +8,10 @@ shortest bench was run once at each crossing, without mismatch, by ``make crossi
 The configuration ``crossings/crossings.toml`` includes ``signoff/wradcount.toml`` and adds the
 corners, so CI never runs them.
 
-The run recorded here was made on 2026-12-21 on the sources of commit 0f7e62e (switched feedback
-capacitor, settle path on replica units, tail of 3 I_RST, threshold current of 22 units), on the
-extracted amplifier, coupling and discriminator (Magic, capacitance only) with the reset and bias
-as schematics. ``make crossings`` ends with an error while any row misses, as it does now.
+The run recorded here was made on 2026-12-22 on the sources of commit 4dd490c (switched feedback
+capacitor, settle path on replica units, tail of 3 I_RST, threshold current of 22 units, NMOS
+enable switch at IBIAS), on the extracted amplifier, coupling and discriminator (Magic,
+capacitance only) with the reset and bias as schematics. Every table below comes from it. ``make crossings`` ends with an error while any row misses, as it does now.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - ss, 1.98 V, 0 C, high
      - 546.8
      - 1465.6
-     - 27.4
+     - 27.3
      - 53.9 / 61.7
      - 119.6
      - 97.9
@@ -48,7 +48,7 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - 1 / 0 / 2.5
    * - ff_slow_supply_cold
      - ff, 1.62 V, 0 C, low
-     - 423.7 (missed)
+     - 426.7 (missed)
      - 1128.1
      - 21.5
      - 51.0 / 59.0
@@ -59,11 +59,11 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
    * - sf_slow_supply_hot
      - sf, 1.62 V, 70 C, typical
      - 485.3
-     - 1240.6
+     - 1259.4
      - 32.0
      - 56.8 / 64.1
      - 120.9
-     - 58.0
+     - 58.1
      - 4.6
      - 1 / 0 / 3.2
    * - fs_slow_supply_hot
@@ -83,7 +83,7 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - 27.5
      - 50.4 / 59.8
      - 120.4
-     - 117.5
+     - 117.6
      - 5.1
      - 1 / 0 / 1.7
    * - ff_high_passives_cold
@@ -92,7 +92,7 @@ as schematics. ``make crossings`` ends with an error while any row misses, as it
      - 1540.6
      - 30.5
      - 56.9 / 63.4
-     - 119.9
+     - 119.8
      - 73.9
      - 4.6
      - 1 / 0 / 4.9
@@ -113,10 +113,9 @@ AOUT offset and the hit rows hold at every crossing, and the high range's thresh
 The low range's threshold misses 450 to 550 e- at four crossings, from 423.7 to 584.9 e-. It is
 I_THR R plus the pair's share of n U_T ln(I_A/I_B), I_THR is mirrored from the bench's reference
 current, and R is a kit poly resistor, so the threshold follows the resistor corner. Where the
-resistor corner leaves the transistors', the CI corners no longer cancel part of it. Against the
-previous run the threshold current is 22 units instead of 24 and the extracted amplifier's gain
-is a little lower, so ss_fast_supply_cold (546.8 e-) now holds and ff_slow_supply_hot (447.2 e-)
-misses by 2.8 e-. No reference on the channel tracks the resistor, and the mend (a threshold
+resistor corner leaves the transistors', the CI corners no longer cancel part of it. With a
+threshold current of 22 units ss_fast_supply_cold (546.8 e-) holds and ff_slow_supply_hot
+(447.2 e-) misses by 2.8 e-. No reference on the channel tracks the resistor, and the mend (a threshold
 current set by a transistor-made voltage across a resistor of the same kind) is not built. The
 four crossings are listed in ``signoff/pending``. Three attempts, screened on the schematics at
 the four corners and seven crossings, are recorded in ``doc/attempts``. Moving most of the
@@ -130,11 +129,6 @@ Settling at the crossings
 The limits are those of the project's rows in CI: AOUT settled within the counter's SETTLE of
 100 us after the supply ramp or 1 ms of EN low, and of 12.5 us after a RANGE edge, and DIN within
 5 mV of VREF_D once SETTLE falls.
-
-The settle bench was rerun at the seven crossings on 2026-12-22 on the sources of commit aa5cd10,
-mixed, after the IBIAS enable switch became an NMOS. Against the run on commit 0f7e62e only the
-power-up settling moved, 0.7 to 5.5 us shorter. The other columns moved by less than 0.2 us and
-0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +167,7 @@ power-up settling moved, 0.7 to 5.5 us shorter. The other columns moved by less 
      - 2.6
 
 The longest wait at any crossing, 70.9 us after EN rises at ss_fast_supply_cold, is close to the
-71.5 us of ss_cold in the whole CI run on commit 455b92f, so the 100 us of SETTLE keeps about 28 us in hand everywhere. DIN was
+70.6 us of ss_cold in the whole CI run on commit 4dd490c, so the 100 us of SETTLE keeps about 29 us in hand everywhere. DIN was
 back within 5 mV of VREF_D within 0.03 us of SETTLE falling at every crossing.
 
 IBIAS from a transistor sink at the crossings
@@ -181,10 +175,8 @@ IBIAS from a transistor sink at the crossings
 
 The ``sink`` bench runs the channel with IBIAS drawn by a kit NMOS mirror (two nfet_01v8 of W 2,
 L 4 copying 100 nA, with 10 GOhm and 50 fF on the pin) beside one with the ideal source, and hits
-both with 800 e- and 5 ke- in the low range with 100 pA of leakage. It was run at the seven
-crossings on the sources of commit aa5cd10, mixed, with ``signoff sim crossings/crossings.toml
-sink --corner ... --samples 0``. The rows are one pulse for each hit with the mirror, and the
-pin at or above VSS with the ideal source.
+both with 800 e- and 5 ke- in the low range with 100 pA of leakage. The rows are one pulse for
+each hit with the mirror, and the pin at or above VSS with the ideal source.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +194,7 @@ pin at or above VSS with the ideal source.
      - 1 / 1
      - 806.0 / 820.7
    * - ff_slow_supply_cold
-     - 548.3 / 548.4
+     - 548.3 / 548.3
      - 1 / 1
      - 851.0 / 851.0
    * - sf_slow_supply_hot
@@ -218,7 +210,7 @@ pin at or above VSS with the ideal source.
      - 1 / 1
      - 811.1 / 819.1
    * - ff_high_passives_cold
-     - 908.4 / 905.8
+     - 908.3 / 905.8
      - 1 / 1
      - 771.0 / 803.2
 

@@ -17,7 +17,7 @@ wradcount is one pixel channel of a wearable radiation dosimeter on SKY130. It c
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` on a clean clone of commit 455b92f, made on 2026-12-21 (30 minutes on 8 cores), unless a paragraph names another run. The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such rows "on the schematic", because two blocks are not drawn; this README and the datasheet call them "mixed". Model rows come from the Verilog-A model with its parameters from block runs of those same netlists. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
+Every figure below comes from the whole run of `.ci/run` on a clean clone of commit 4dd490c, made on 2026-12-22 (20 minutes on 8 cores), unless a paragraph names another run. The amplifier, the coupling and the discriminator were simulated from their extracted layouts (Magic, capacitance only), the reset and the bias tree from their schematics (SPICE netlists in `spice/` with junction areas, and estimated wire loads in the reset), and the counter ran in Icarus through d_cosim. signoff labels such rows "on the schematic", because two blocks are not drawn; this README and the datasheet call them "mixed". Model rows come from the Verilog-A model with its parameters from block runs of those same netlists. Worst is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), and mismatch rows use 40 fixed-seed samples at ss_cold and ss_hot.
 
 | Row | Limit | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Channel with counter at every corner | 0 | 0 at every corner | 0 | met |
 | ENC, low range, 100 pA (`noise`) | 60 e- | 54.4 e- (ff_hot) | 50.1 e- | met, stretch of 30 e- missed |
 | ENC, high range, 100 pA (project row) | 85 e- | 75.8 e- (ff_hot) | 70.2 e- | met |
-| Threshold dispersion, sigma, over the 40 fixed seeds of CI (`threshold`) | 80 e- | 57.9 e- (ss_hot) | | met |
+| Threshold dispersion, sigma, over the 40 fixed seeds of CI (`threshold`) | 80 e- | 57.8 e- (ss_hot) | | met |
 | Nominal threshold, low range, every corner (project row) | 450 to 550 e- | 479.4 to 535.1 e- | 494.0 e- | met |
 | Nominal threshold, high range, every corner (project row) | 900 to 2000 e- | 1259.4 to 1409.4 e- | 1315.6 e- | met |
 | One pulse at 800 e-, 40 samples (`hit`) | 1 | 1 in every sample | | met |
@@ -33,20 +33,20 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | One pulse at 1.1 and 1.3 times each sample's threshold, both ranges (project rows) | 1 | 1 in every sample | | met |
 | One pulse at 800 e- and at 5 ke- with IBIAS drawn by a kit NMOS mirror (`sink`, project rows) | 1 | 1 at every corner | 1 | met |
 | IBIAS pin voltage with the ideal 100 nA source (project row) | at least 0 mV | 524.4 mV (ss_cold) | 757.9 mV | met |
-| Time walk, 800 e- to 20 ke- (`walk`) | 40 ns | 33.6 ns (ss_hot) | 27.0 ns | met, stretch of 25 ns missed |
+| Time walk, 800 e- to 20 ke- (`walk`) | 40 ns | 33.9 ns (ss_hot) | 27.0 ns | met, stretch of 25 ns missed |
 | Quiescent power, analog channel, the counter not included (`power`) | 12 uW | | 10.7 uW | met, stretch of 6 uW missed |
 | Reset loop phase margin, worse range, SETTLE low or high (`loop`) | 45 deg | 52.7 deg (ff_hot) | 53.3 deg | met |
 | Amplifier's own loop phase margin (`amp_loop`, project row) | 45 deg | 118.8 deg (ss_hot) | 120.9 deg | met |
 | False hits after power-up, EN and RANGE (`startup`) | 0 | 0 at every corner | 0 | met |
 | ToT INL, low range, model (`model`) | 5 % | 1.34 % (ss_hot) | 0.71 % | met |
 | ToT INL, high range, model | 5 % | 0.82 % (ss_cold) | 0.67 % | met |
-| Model against transistors at 5 ke- | 10 % | 0.58 % (tt) | 0.58 % | met |
-| Coupling time constant, model bench's block run (project row) | 10 us | 29.6 us (ff_hot) | 32.7 us | met |
-| AOUT settled within SETTLE after reset or EN (`settle`, project row) | 100 us | 71.5 us (ss_cold) | 62.9 us | met |
+| Model against transistors at 5 ke- | 10 % | 0.58 % (ff_hot) | 0.57 % | met |
+| Coupling time constant, model bench's block run (project row) | 10 us | 29.9 us (ff_hot) | 32.7 us | met |
+| AOUT settled within SETTLE after reset or EN (`settle`, project row) | 100 us | 70.6 us (ss_cold) | 62.9 us | met |
 | AOUT settled within SETTLE after RANGE (project row) | 12.5 us | 6.2 us (ss_hot) | 4.8 us | met |
 | DIN step when SETTLE falls (project row) | 5 mV | 3.5 mV (ff_hot) | 2.2 mV | met |
 | DIN back within 5 mV after SETTLE falls (project row) | 7.5 us | 0.03 us (ff_hot) | 0.02 us | met |
-| Saturation margin of every conducting device (`dcop`, project row) | 50 mV | 56.1 mV (ss_cold) | 95.9 mV | met |
+| Saturation margin of every conducting device (`dcop`, project row) | 50 mV | 53.4 mV (ss_cold) | 95.9 mV | met |
 | AOUT - VREF_A at rest (`dcop`, project row) | 10 mV | 5.1 mV (ss_hot) | 3.4 mV | met |
 | Counter testbench failures (`logic`, Icarus) | 0 | | 0 | met |
 | Unknown outputs after reset (`logic`, Icarus) | 0 | | 0 | met |
@@ -59,23 +59,23 @@ Figures printed beside the rows in the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Reset loop margin, low / high range, worse of SETTLE low and high (deg) | 53.3 / 61.2 | 54.4 / 62.8 | 56.4 / 64.7 | 52.7 / 60.2 |
-| Reset loop crossover, low range, SETTLE low / high (MHz) | 2.12 / 1.95 | 2.05 / 1.90 | 1.78 / 1.64 | 2.02 / 1.83 |
-| Reset loop crossover, high range, SETTLE low / high (MHz) | 4.36 / 4.13 | 4.18 / 3.99 | 3.55 / 3.38 | 4.16 / 3.92 |
+| Reset loop margin, low / high range, worse of SETTLE low and high (deg) | 53.3 / 61.2 | 54.3 / 62.8 | 56.4 / 64.7 | 52.7 / 60.2 |
+| Reset loop crossover, low range, SETTLE low / high (MHz) | 2.12 / 1.95 | 2.08 / 1.93 | 1.78 / 1.64 | 2.02 / 1.83 |
+| Reset loop crossover, high range, SETTLE low / high (MHz) | 4.36 / 4.13 | 4.24 / 4.05 | 3.55 / 3.38 | 4.16 / 3.92 |
 | Amplifier loop margin, low / high range (deg) | 138.0 / 120.9 | 138.6 / 119.7 | 137.9 / 118.8 | 135.6 / 120.4 |
-| ENC, low / high range (e-) | 50.1 / 70.2 | 48.0 / 67.2 | 52.4 / 74.6 | 54.4 / 75.8 |
+| ENC, low / high range (e-) | 50.1 / 70.2 | 47.9 / 67.2 | 52.4 / 74.6 | 54.4 / 75.8 |
 | Reset share of the ENC, low / high range (e-) | 34.6 / 49.7 | 33.4 / 48.2 | 37.0 / 53.5 | 37.4 / 52.8 |
-| Charge gain at DIN, low / high range (uV/e-) | 77.8 / 34.8 | 75.2 / 33.7 | 76.5 / 34.0 | 78.4 / 35.3 |
-| Threshold, low / high range, no mismatch (e-) | 494.0 / 1315.6 | 497.0 / 1334.4 | 535.1 / 1409.4 | 479.4 / 1259.4 |
+| Charge gain at DIN, low / high range (uV/e-) | 77.8 / 34.8 | 75.3 / 33.7 | 76.5 / 34.0 | 78.4 / 35.3 |
+| Threshold, low / high range, no mismatch (e-) | 494.0 / 1315.6 | 499.9 / 1334.4 | 535.1 / 1409.4 | 479.4 / 1259.4 |
 | Input capacitance 2 ns into an 800 e- hit (fF) | 25.4 | 25.4 | 25.4 | 25.5 |
-| DOUT delay at 800 e- and 20 ke- (ns) | 54.3, 27.3 | 56.8, 32.3 | 61.8, 28.1 | 55.3, 23.3 |
-| Range tops, low / high (codes at 8 and 40 ke-) | 51 / 51 | 55 / 55 | 50 / 52 | 50 / 50 |
-| DOUT width at 5 ke-, transistors / model (ns) | 750.1 / 745.7 | 785.8 / 783.5 | 736.8 / 733.7 | 745.3 / 741.0 |
+| DOUT delay at 800 e- and 20 ke- (ns) | 54.3, 27.3 | 56.2, 31.8 | 61.8, 27.9 | 55.3, 23.3 |
+| Range tops, low / high (codes at 8 and 40 ke-) | 51 / 51 | 54 / 54 | 50 / 52 | 50 / 50 |
+| DOUT width at 5 ke-, transistors / model (ns) | 749.9 / 745.6 | 773.1 / 770.8 | 736.1 / 732.9 | 745.3 / 741.0 |
 | DOUT width at 5 ke- with 100 pA, IBIAS from the NMOS mirror / the ideal source (ns) | 790.2 / 807.6 | 842.0 / 842.2 | 781.1 / 790.0 | 761.0 / 798.6 |
-| I_RST, low / high range (nA) | 1.30 / 5.88 | 1.22 / 5.51 | 1.31 / 5.74 | 1.34 / 6.04 |
+| I_RST, low / high range (nA) | 1.30 / 5.88 | 1.24 / 5.60 | 1.31 / 5.74 | 1.34 / 6.04 |
 | SETTLE high level in the start-up run (V) | 1.88 | 1.70 | 1.70 | 2.07 |
 
-The five largest noise contributions in the low range, in electrons rms at DIN referred to the input, are at tt the reset pair's IN side (24.3), the input follower (21.5), the reset source (15.1) and each of the gain device's two fingers (12.6). The DIN dip around the trip reached 4.0 mV at ss_cold and 5.1 mV at ss_hot over the 40 samples.
+The five largest noise contributions in the low range, in electrons rms at DIN referred to the input, are at tt the reset pair's IN side (24.3), the input follower (21.5), the reset source (15.1) and each of the gain device's two fingers (12.6). The DIN dip around the trip reached 4.1 mV at ss_cold and 5.1 mV at ss_hot over the 40 samples.
 
 In that run the channel at tt read codes 0, 7, 32, 51, 63 for 0, 0.8, 5, 8 and 20 ke- in the low range, and 0, 8, 27, 51, 63 for 0, 4, 20, 40 and 80 ke- in the high range, all with 100 pA of leakage and HIT set for every hit. The channel bench releases the counter's reset and waits out its 110 us blanking before the first hit, and its RANGE edge falls on the read of the last low-range hit, 30 us before the first high-range hit.
 
@@ -91,7 +91,7 @@ The amplifier is a feedback amplifier of its own, and its feedback factor grows 
 
 The ENC went from 59.6 e- to 54.4 e- (ff_hot) at worst through three changes, each screened with the noise bench at ff_hot with the amplifier and coupling as schematics and the discriminator extracted. VCASN and VREF_A now carry 15 x 15 um MIMs. VCASN moves with the signal through the cascode's C_gs, and its decoupling raised the charge gain at DIN by 5%. RG of the amplifier's DC path is bootstrapped to NS by a 5 x 5 um MIM, so the diode XMRD's channel noise no longer reaches NS through XMR's gate. The third is the x = 1/3 tail above. The high range's ENC is 75.8 e- (ff_hot) at worst, about 1.4 times the low range's. Its charge gain at DIN is 2.2 times lower, but the lower amplifier gain also lowers the noise at DIN by about 1.6 times.
 
-The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. Over the 40 fixed seeds of CI the threshold sigma fell from 69.7 to 57.9 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). A sigma from 40 samples carries about 11 % statistical error, so these are figures of CI's seeds, not a bound on the circuit's dispersion. The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
+The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. Over the 40 fixed seeds of CI the threshold sigma fell from 69.7 to 57.8 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). A sigma from 40 samples carries about 11 % statistical error, so these are figures of CI's seeds, not a bound on the circuit's dispersion. The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
 
 ### Co-simulation
 
@@ -108,7 +108,7 @@ Zero charge read 0 without HIT in both ranges. No run of these benches printed a
 
 ### Blanking and the settle path
 
-The counter holds SETTLE high and ignores DOUT for 4000 and 4400 cycles (100 and 110 us) after RST_N is released and after EN rises, and for 500 and 800 cycles (12.5 and 20 us) after each RANGE change. The waits were sized from the `settle` bench, which holds SETTLE from the bench for longer than needed and measures how long AOUT takes to settle after each event. The longest was 71.5 us (ss_cold) after 1 ms of EN low, and 70.9 us at the crossings (`doc/crossings.rst`). The settle path is a small switch at DIN into eight weak-inversion units on VB_CPL, about 2.9 MOhm near VREF_D and up to 10 nA for larger steps. Their gates never move, so only the small switch's charge reaches DIN when SETTLE falls (3.5 mV at worst, at ff_hot). In the start-up run at every corner SETTLE swung from the counter through a kit buffer on the channel's supply, the counter masked the DOUT pulses during the waits, and no hit was read after any of them.
+The counter holds SETTLE high and ignores DOUT for 4000 and 4400 cycles (100 and 110 us) after RST_N is released and after EN rises, and for 500 and 800 cycles (12.5 and 20 us) after each RANGE change. The waits were sized from the `settle` bench, which holds SETTLE from the bench for longer than needed and measures how long AOUT takes to settle after each event. The longest was 70.6 us (ss_cold) after 1 ms of EN low, and 70.9 us at the crossings (`doc/crossings.rst`). The settle path is a small switch at DIN into eight weak-inversion units on VB_CPL, about 2.9 MOhm near VREF_D and up to 10 nA for larger steps. Their gates never move, so only the small switch's charge reaches DIN when SETTLE falls (3.5 mV at worst, at ff_hot). In the start-up run at every corner SETTLE swung from the counter through a kit buffer on the channel's supply, the counter masked the DOUT pulses during the waits, and no hit was read after any of them.
 
 ### Model
 
@@ -117,23 +117,23 @@ The counter holds SETTLE high and ignores DOUT for 4000 and 4400 cycles (100 and
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Amplifier gain, low / high range (V/V) | 20.4 / 9.6 | 19.2 / 9.0 | 18.4 / 9.0 | 21.0 / 9.8 |
-| Amplifier pole, low / high range (ns) | 29.8 / 14.2 | 24.7 / 11.1 | 29.2 / 13.6 | 37.3 / 18.9 |
-| ToT slope, low / high range (ns/ke-) | 138.0 / 28.7 | 147.3 / 30.8 | 134.6 / 29.2 | 135.4 / 28.0 |
-| Threshold of the model, low / high range (e-) | 497 / 1455 | 493 / 1488 | 547 / 1526 | 500 / 1425 |
+| Amplifier pole, low / high range (ns) | 29.7 / 14.2 | 24.4 / 10.9 | 29.2 / 13.6 | 37.3 / 18.9 |
+| ToT slope, low / high range (ns/ke-) | 138.0 / 28.7 | 145.0 / 30.4 | 134.5 / 29.2 | 135.4 / 28.0 |
+| Threshold of the model, low / high range (e-) | 497 / 1455 | 498 / 1500 | 547 / 1526 | 500 / 1425 |
 
-`make model-high` compares the model with the transistors from 4 to 40 ke- in the high range at ss_cold. Its run on 2026-12-21 on the sources of commit ab68e22, mixed, gave:
+`make model-high` compares the model with the transistors from 4 to 40 ke- in the high range at ss_cold. Its run on 2026-12-22 on the sources of commit 4dd490c, mixed, gave:
 
 | Charge | Transistors | Model | Model short by |
 |---|---|---|---|
-| 4 ke- | 193.4 ns | 173.4 ns | 10.3 % |
-| 10 ke- | 375.6 ns | 370.7 ns | 1.29 % |
-| 20 ke- | 688.8 ns | 678.9 ns | 1.43 % |
-| 30 ke- | 1012.2 ns | 986.0 ns | 2.59 % |
-| 40 ke- | 1345.1 ns | 1291.9 ns | 3.96 % |
+| 4 ke- | 190.1 ns | 170.4 ns | 10.4 % |
+| 10 ke- | 369.5 ns | 364.8 ns | 1.28 % |
+| 20 ke- | 677.9 ns | 668.1 ns | 1.45 % |
+| 30 ke- | 996.3 ns | 970.4 ns | 2.60 % |
+| 40 ke- | 1324.0 ns | 1271.6 ns | 3.96 % |
 
 The model falls behind at both ends of the high range. At the top AOUT clips and its creep is an empirical fit of each range. At 4 ke-, three times the high range's threshold, the transistors' DIN falls more slowly at the end of the pulse and DOUT stays high about 20 ns longer than the model's one-pole amplifier and comparator allow. Neither end enters a row of the specification, which compares the model at 5 ke- in the low range.
 
-The planted coupling-bias fault wires the first of the replica's ten series master units straight to VB_CPL, so the coupling bias device gets ten times its current, and the model bench's block run reads a coupling time constant far under the specification's 10 us (3.8 to 5.8 us in the fault run of the whole run). The INL and agreement rows cannot see this slip while the channel still works, because the bias device saturates in the signal direction and its droop shortens every pulse in proportion to its length, which is why the fault is aimed at the coupling's time constant.
+The planted coupling-bias fault wires the first of the replica's ten series master units straight to VB_CPL, so the coupling bias device gets ten times its current, and the model bench's block run reads a coupling time constant far under the specification's 10 us (3.8 to 5.2 us in the fault run of the whole run). The INL and agreement rows cannot see this slip while the channel still works, because the bias device saturates in the signal direction and its droop shortens every pulse in proportion to its length, which is why the fault is aimed at the coupling's time constant.
 
 ### Counter through OpenROAD
 
@@ -155,9 +155,9 @@ Each has a configuration of its own (`signoff/wrc_*.toml`, kind analog), and eac
 
 ### Crossings and CI time
 
-`make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Its run on 2026-12-21 on the sources of commit 0f7e62e, mixed, kept the reset loop at 50.4 degrees or more and the amplifier's loop at 119.6 degrees or more at every crossing, and walk, DC margins, the hit rows, the settling and the high range's threshold hold at all seven. The low range's threshold leaves 450 to 550 e- at four of them (423.7 to 584.9 e-), because it follows the poly resistor's corner. The tables are in `doc/crossings.rst`, the four crossings are listed in `signoff/pending`, and three attempts at them, screened on the schematics, are in `doc/attempts/`.
+`make crossings` runs the shortest benches at seven crossings of process, supply, temperature and passives outside CI. Its run on 2026-12-22 on the sources of commit 4dd490c, mixed, kept the reset loop at 50.4 degrees or more and the amplifier's loop at 119.6 degrees or more at every crossing, and walk, DC margins, the hit rows, the settling, the rows with IBIAS drawn by a kit NMOS mirror and the high range's threshold hold at all seven. The low range's threshold leaves 450 to 550 e- at four of them (423.7 to 584.9 e-), because it follows the poly resistor's corner. The tables are in `doc/crossings.rst`, the four crossings are listed in `signoff/pending`, and three attempts at them, screened on the schematics, are in `doc/attempts/`.
 
-The whole run took 30 minutes on 8 cores, against 44 to 49 minutes before. signoff dispatches the benches in the order of the locked rows, and the channel and start-up benches are still the longest.
+The whole run took 20 minutes on 8 cores. Whole runs of nearly the same benches took 30 minutes on commit 455b92f and 51 minutes on commit 97cbb08, so the time varies with the machine as much as with the benches. signoff dispatches the benches in the order of the locked rows, and the start-up and channel benches are still the longest, about 10 and 8 minutes a corner in this run.
 
 ### Known weak points
 

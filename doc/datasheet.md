@@ -59,13 +59,13 @@ The counter holds SETTLE high and ignores DOUT for a fixed number of CLK cycles 
 | RST_N released, or EN rising | 4000 cycles (100 us) | 4400 cycles (110 us) |
 | RANGE changed, either way | 500 cycles (12.5 us) | 800 cycles (20 us) |
 
-The long wait covers the recharge of IN at I_RST after power-up or a long EN low, which took up to 71.5 us (ss_cold) and 70.9 us at the crossings. A RANGE change settles AOUT within 6.2 us (ss_hot). The switched capacitor's charge at a RANGE edge can fire one DOUT pulse, which the 800-cycle mask ignores. Both waits are counted from the pin edge and end on CLK edge N + 1. A RANGE change during the long wait restarts the long wait. While EN is low, SETTLE is high, nothing is caught, and a latched HIT with its code is kept.
+The long wait covers the recharge of IN at I_RST after power-up or a long EN low, which took up to 70.6 us (ss_cold) and 70.9 us at the crossings. A RANGE change settles AOUT within 6.2 us (ss_hot). The switched capacitor's charge at a RANGE edge can fire one DOUT pulse, which the 800-cycle mask ignores. Both waits are counted from the pin edge and end on CLK edge N + 1. A RANGE change during the long wait restarts the long wait. While EN is low, SETTLE is high, nothing is caught, and a latched HIT with its code is kept.
 
 ## Electrical characteristics
 
 Test conditions, unless a row says otherwise: sensor of 20 fF with 100 pA of leakage, IBIAS of 100 nA through 10 GOhm, CLK at 40 MHz through 1 kOhm with 0.5 ns edges, charge delivered in 1 ns, DOUT loaded by one `sky130_fd_sc_hd__buf_2`, and the counter running in Icarus through ngspice's d_cosim. Min and max are taken over four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ss_hot (ss, 1.62 V, 70 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Typical is tt.
 
-Every figure below comes from the whole run of `.ci/run` on a clean clone of commit 455b92f on 2026-12-21. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "mixed". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
+Every figure below comes from the whole run of `.ci/run` on a clean clone of commit 4dd490c on 2026-12-22. In that run the amplifier, coupling and discriminator were simulated from their extracted layouts (Magic, capacitance only) and the reset and bias tree from their schematics, which the table calls "mixed". Rows marked "model" come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -73,41 +73,41 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Temperature | | 0 | 27 | 70 | C | specification |
 | Quiescent power | tt, 1.8 V, 27 C, analog channel, the counter not included | | 10.7 | | uW | mixed |
 | IBIAS pin voltage | 100 nA, EN high | 0.52 | 0.76 | 1.02 | V | mixed |
-| ENC | low range, from .noise | 48.0 | 50.1 | 54.4 | e- rms | mixed |
+| ENC | low range, from .noise | 47.9 | 50.1 | 54.4 | e- rms | mixed |
 | ENC | high range, from .noise | 67.2 | 70.2 | 75.8 | e- rms | mixed |
 | Threshold | low range, no mismatch | 479.4 | 494.0 | 535.1 | e- | mixed |
 | Threshold | high range, no mismatch | 1259.4 | 1315.6 | 1409.4 | e- | mixed |
-| Threshold dispersion, sigma | low range, over the 40 fixed seeds of CI, 56.4 at ss_cold and 57.9 at ss_hot | | | 57.9 | e- | mixed |
-| Threshold dispersion, sigma | high range, over the 40 fixed seeds of CI, 148.1 at ss_cold and 148.8 at ss_hot | | | 148.8 | e- | mixed |
-| Threshold over the 40 fixed seeds of CI | low range, ss_cold / ss_hot | 324 / 359 | | 617 / 658 | e- | mixed |
-| Threshold over the 40 fixed seeds of CI | high range, ss_cold / ss_hot | 922 / 978 | | 1634 / 1709 | e- | mixed |
+| Threshold dispersion, sigma | low range, over the 40 fixed seeds of CI, 56.1 at ss_cold and 57.8 at ss_hot | | | 57.8 | e- | mixed |
+| Threshold dispersion, sigma | high range, over the 40 fixed seeds of CI, 148.5 at ss_cold and 148.2 at ss_hot | | | 148.5 | e- | mixed |
+| Threshold over the 40 fixed seeds of CI | low range, ss_cold / ss_hot | 330 / 359 | | 623 / 658 | e- | mixed |
+| Threshold over the 40 fixed seeds of CI | high range, ss_cold / ss_hot | 922 / 978 | | 1653 / 1709 | e- | mixed |
 | DOUT delay | 800 e- | 54.3 | 54.3 | 61.8 | ns | mixed |
-| DOUT delay | 20 ke- | 23.3 | 27.3 | 32.3 | ns | mixed |
-| Time walk | 800 e- to 20 ke- | 24.5 | 27.0 | 33.6 | ns | mixed |
+| DOUT delay | 20 ke- | 23.3 | 27.3 | 31.8 | ns | mixed |
+| Time walk | 800 e- to 20 ke- | 24.4 | 27.0 | 33.9 | ns | mixed |
 | Input capacitance | 2 ns into an 800 e- hit | 25.4 | 25.4 | 25.5 | fF | mixed |
-| Charge gain at DIN | low range | 75.2 | 77.8 | 78.4 | uV/e- | mixed |
+| Charge gain at DIN | low range | 75.3 | 77.8 | 78.4 | uV/e- | mixed |
 | Charge gain at DIN | high range | 33.7 | 34.8 | 35.3 | uV/e- | mixed |
-| Reset current I_RST | low range | 1.22 | 1.30 | 1.34 | nA | mixed, model bench's block run |
-| Reset current I_RST | high range | 5.51 | 5.88 | 6.04 | nA | mixed, model bench's block run |
-| DOUT width at 5 ke- | low range, zero leakage | 736.8 | 750.1 | 785.8 | ns | mixed |
-| ToT slope | low range, zero leakage | 134.6 | 138.0 | 147.3 | ns/ke- | model |
-| ToT slope | high range, zero leakage | 28.0 | 28.7 | 30.8 | ns/ke- | model |
+| Reset current I_RST | low range | 1.24 | 1.30 | 1.34 | nA | mixed, model bench's block run |
+| Reset current I_RST | high range | 5.60 | 5.88 | 6.04 | nA | mixed, model bench's block run |
+| DOUT width at 5 ke- | low range, zero leakage | 736.1 | 749.9 | 773.1 | ns | mixed |
+| ToT slope | low range, zero leakage | 134.5 | 138.0 | 145.0 | ns/ke- | model |
+| ToT slope | high range, zero leakage | 28.0 | 28.7 | 30.4 | ns/ke- | model |
 | ToT INL | low range, percent of range top |  | 0.71 | 1.34 | % | model |
 | ToT INL | high range, percent of range top |  | 0.67 | 0.82 | % | model |
-| Model against transistors | DOUT width at 5 ke-, low range |  | 0.58 | 0.58 | % | model and mixed |
-| Code at the range top | 8 ke-, low range | 50 | 51 | 55 |  | mixed |
-| Code at the range top | 40 ke-, high range | 50 | 51 | 55 |  | mixed |
+| Model against transistors | DOUT width at 5 ke-, low range |  | 0.57 | 0.58 | % | model and mixed |
+| Code at the range top | 8 ke-, low range | 50 | 51 | 54 |  | mixed |
+| Code at the range top | 40 ke-, high range | 50 | 51 | 54 |  | mixed |
 | Reset loop phase margin | low range, worse of SETTLE low and high | 52.7 | 53.3 | 56.4 | deg | mixed |
 | Reset loop phase margin | high range, worse of SETTLE low and high | 60.2 | 61.2 | 64.7 | deg | mixed |
 | Reset loop crossover | low range, SETTLE low | 1.78 | 2.12 | 2.12 | MHz | mixed |
 | Reset loop crossover | high range, SETTLE low | 3.55 | 4.36 | 4.36 | MHz | mixed |
 | Amplifier's own loop phase margin | low range | 135.6 | 138.0 | 138.6 | deg | mixed |
 | Amplifier's own loop phase margin | high range | 118.8 | 120.9 | 120.9 | deg | mixed |
-| Coupling time constant | small step at AOUT | 29.6 | 32.7 | 39.4 | us | mixed, model bench's block run |
-| AOUT settling | after the supply ramp or 1 ms of EN low |  | 62.9 | 71.5 | us | mixed |
+| Coupling time constant | small step at AOUT | 29.9 | 32.7 | 39.3 | us | mixed, model bench's block run |
+| AOUT settling | after the supply ramp or 1 ms of EN low |  | 62.9 | 70.6 | us | mixed |
 | AOUT settling | after a RANGE edge |  | 4.8 | 6.2 | us | mixed |
-| DIN step when SETTLE falls |  | 1.3 | 2.2 | 3.5 | mV | mixed |
-| Saturation margin | every conducting channel device | 56.1 | 95.9 |  | mV | mixed |
+| DIN step when SETTLE falls |  | 1.2 | 2.2 | 3.5 | mV | mixed |
+| Saturation margin | every conducting channel device | 53.4 | 95.9 |  | mV | mixed |
 | AOUT against VREF_A at rest |  |  | 3.4 | 5.1 | mV | mixed |
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
@@ -118,13 +118,13 @@ The `sink` bench draws IBIAS with a kit NMOS mirror (two nfet_01v8 of W 2, L 4) 
 
 The low range's threshold leaves 450 to 550 e- at four crossings of process, supply and passives outside these corners (423.7 to 584.9 e-), because it follows the poly resistor's corner. They are listed in `signoff/pending`, with three recorded attempts in `doc/attempts/`.
 
-The model was also compared with the transistors from 4 to 40 ke- in the high range at ss_cold (`make model-high`, run on 2026-12-21 on the sources of commit ab68e22, mixed): the model's DOUT width was 10.3, 1.29, 1.43, 2.59 and 3.96% short at 4, 10, 20, 30 and 40 ke- (193.4 against 173.4 ns at 4 ke-, 1345.1 against 1291.9 ns at 40 ke-).
+The model was also compared with the transistors from 4 to 40 ke- in the high range at ss_cold (`make model-high`, run on 2026-12-22 on the sources of commit 4dd490c, mixed): the model's DOUT width was 10.4, 1.28, 1.45, 2.60 and 3.96% short at 4, 10, 20, 30 and 40 ke- (190.1 against 170.4 ns at 4 ke-, 1324.0 against 1271.6 ns at 40 ke-).
 
 The counter was routed by the stock OpenROAD flow on sky130hd (`make flow`) in 221 cells plus taps and fill on a die of 79.7 x 79.7 um, with no routing or antenna violation.
 
 ## Curves
 
-The curves are drawn by `make datasheet` from typical runs of the benches `tot`, `waves`, `model` and `noise` and from a 40-sample mismatch run of `threshold` at ss_cold, mixed. The pictures in this folder were made on 2026-12-21 from the circuits, counter and benches of commit 455b92f.
+The curves are drawn by `make datasheet` from typical runs of the benches `tot`, `waves`, `model` and `noise` and from a 40-sample mismatch run of `threshold` at ss_cold, mixed. The pictures in this folder were made on 2026-12-22 from the circuits, counter and benches of commit 4dd490c.
 
 ![ToT against charge](datasheet_tot.png)
 
