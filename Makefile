@@ -10,7 +10,7 @@ LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/wrc_*.tcl
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all rtl model model-high events layout layout-png test logic channel channel2 signoff crossings datasheet flow clean
+.PHONY: all rtl model model-high mismatch events layout layout-png test logic channel channel2 signoff crossings datasheet flow clean
 
 all: rtl events layout model
 
@@ -73,6 +73,10 @@ crossings: all
 # The channel on a second schedule of hits, outside CI
 channel2: all
 	$(SIGNOFF) sim benches/schedule2/channel2.toml channel2 --corner ss_hot,tt --out build/channel2
+
+# The mismatch rows on 200 samples instead of CI's 40, at 1.62 V and the slow corner, outside CI
+mismatch: all
+	$(SIGNOFF) sim $(CONFIG) threshold hit --corner ss_cold,ss_hot --samples 200 --out build/mismatch
 
 # Model against transistors from 4 to 40 ke- in the high range at ss_cold, outside CI
 model-high: all

@@ -242,9 +242,9 @@ def coupling(folder: Path) -> dict:
     record = waveform.read_wrdata(folder / "coupling.txt")
     time, din, aout = record.scale, record.lookup("din"), record.lookup("aout")
     baseline = float(din[(time > 0.5e-6) & (time < 1e-6)].mean())
-    # The fit stops where 1 % of the step is left: a decay much faster than the
-    # specification's settles tens of nV off its baseline in ngspice, and a
-    # coupling of 12 us or more never gets there inside 60 us.
+    # The fit stops where 1 % of what was left at 3 us remains: a decay much
+    # faster than the specification's settles tens of nV off its baseline in
+    # ngspice, and a coupling of 13 us or more never gets there inside 60 us.
     tau = model.decay_time_constant(time, din, baseline, 3e-6, 60e-6, floor=0.01)
 
     before = float(din[(time > 89.5e-6) & (time < 90e-6)].mean())

@@ -53,7 +53,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Routing violations of the counter (`flow`, OpenROAD) | 0 | | 0 | met |
 | Setup and hold slack, slow and fast corners, 5% derate | 0 ns | 3.54 ns setup, 0.206 ns hold | | met |
 
-The reset loop's row, the last of the specification that was open, is met at every corner and at the seven crossings. What stays open is listed in `signoff/pending`: the low range's nominal threshold at four crossings of process, supply and passives (`doc/crossings.rst`).
+The reset loop's row, the last of the specification that was open, is met at every corner and at the seven crossings. What stays open is listed in `signoff/pending`: the low range's nominal threshold at four crossings of process, supply and passives (`doc/crossings.rst`), and estimated wire loads in the bias tree's schematic, which carries junction areas only.
 
 Figures printed beside the rows in the same run:
 
@@ -91,7 +91,7 @@ The amplifier is a feedback amplifier of its own, and its feedback factor grows 
 
 The ENC went from 59.6 e- to 54.4 e- (ff_hot) at worst through three changes, each screened with the noise bench at ff_hot with the amplifier and coupling as schematics and the discriminator extracted. VCASN and VREF_A now carry 15 x 15 um MIMs. VCASN moves with the signal through the cascode's C_gs, and its decoupling raised the charge gain at DIN by 5%. RG of the amplifier's DC path is bootstrapped to NS by a 5 x 5 um MIM, so the diode XMRD's channel noise no longer reaches NS through XMR's gate. The third is the x = 1/3 tail above. The high range's ENC is 75.8 e- (ff_hot) at worst, about 1.4 times the low range's. Its charge gain at DIN is 2.2 times lower, but the lower amplifier gain also lowers the noise at DIN by about 1.6 times.
 
-The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. Over the 40 fixed seeds of CI the threshold sigma fell from 69.7 to 57.8 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). A sigma from 40 samples carries about 11 % statistical error, so these are figures of CI's seeds, not a bound on the circuit's dispersion. The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
+The threshold voltage at DIN is the same in both ranges, so the high range's threshold in electrons is 2.6 to 2.8 times the low range's, 1259.4 to 1409.4 e- over the corners. It sits well under the high range's 4 ke- bottom and 17 to 19 times above its ENC, against about 10 times in the low range. Over the 40 fixed seeds of CI the threshold sigma fell from 69.7 to 57.8 e- (ss_hot). Most of that came from the netlist, not the circuit: the bias tree's mirrors were written with `m`, whose copies share one mismatch draw, so the threshold current's units moved as one device. They are now written unit by unit (`doc/failures/mirror-units-one-draw.md`). A sigma from 40 samples carries about 11 % statistical error, so these are figures of CI's seeds, not a bound on the circuit's dispersion. On 200 seeds (`make mismatch`, `doc/mismatch.rst`, run on the circuits of commit 0e2de7e, mixed) the sigma was 69.3 e- at ss_cold and 71.5 e- at ss_hot, and every sample passed the yield and near-threshold rows. The threshold current is 22 units, which centres the extracted threshold at 479.4 to 535.1 e-.
 
 ### Co-simulation
 
@@ -162,6 +162,7 @@ The whole run took 20 minutes on 8 cores. Whole runs of nearly the same benches 
 ### Known weak points
 
 - In a 40-sample run of the threshold bench at every corner, on the sources of commit 8cf8e3a (25 threshold units) with the amplifier and coupling as schematics, one sample at ff_hot whose low-range threshold sat 3.5 sigma low (257 e-) gave two pulses for a high-range hit at 1.3 times its own threshold. DIN rings after a near-threshold hit in the high range (a 39 mV peak, then -7 mV and +3 mV), and the discriminator of that sample tripped again on the rebound. The near-threshold rows run under mismatch at ss_cold and ss_hot only, where every sample gave one pulse in both ranges.
+- The threshold sigma keeps little margin: 71.5 e- on 200 samples at ss_hot against the specification's 80 e-, and one set of 40 of those seeds (81 to 120) read 85.4 e- (`doc/mismatch.rst`).
 - The switched capacitor's charge at a RANGE edge can fire one DOUT pulse, which only the counter's 800-cycle mask keeps out of the codes.
 - RST_N is not synchronised in the counter, and CLEAR is timed as a CLK-domain input, so the readout must drive it from CLK.
 
@@ -176,7 +177,7 @@ make channel    # the whole channel with its counter at typical, and its table o
 make test       # builds the counter, the model and the bench inputs, then runs the measurement tests
 ```
 
-`make all` also draws the amplifier, coupling and discriminator with Magic into `build/layout/` and compiles the model with OpenVAF. `make signoff` runs every bench of the channel's configuration at every corner, and `.ci/run` runs that and the three drawn blocks' configurations. The longer runs outside CI are `make crossings` (the shortest benches at seven crossings), `make channel2` (the channel on a second schedule of hits at ss_hot and tt), `make model-high` (model against transistors up to 40 ke-), `make flow` (the counter through OpenROAD alone), `make datasheet` (the datasheet's curves, about 10 minutes on 8 cores) and `make layout-png` (the layout pictures).
+`make all` also draws the amplifier, coupling and discriminator with Magic into `build/layout/` and compiles the model with OpenVAF. `make signoff` runs every bench of the channel's configuration at every corner, and `.ci/run` runs that and the three drawn blocks' configurations. The longer runs outside CI are `make crossings` (the shortest benches at seven crossings), `make channel2` (the channel on a second schedule of hits at ss_hot and tt), `make mismatch` (the threshold and hit benches on 200 samples at ss_cold and ss_hot, about 22 minutes on 8 cores), `make model-high` (model against transistors up to 40 ke-), `make flow` (the counter through OpenROAD alone), `make datasheet` (the datasheet's curves, about 10 minutes on 8 cores) and `make layout-png` (the layout pictures).
 
 ## Tools
 

@@ -112,7 +112,7 @@ Every figure below comes from the whole run of `.ci/run` on a clean clone of com
 | Counter setup slack | slow and fast Liberty, 5% derate, routed | 3.54 | | | ns | OpenROAD |
 | Counter hold slack | slow and fast Liberty, 5% derate, routed | 0.206 | | | ns | OpenROAD |
 
-The dispersion rows are the sigma over the 40 fixed seeds of CI. A sigma from 40 samples carries about 11 % statistical error, so another set of 40 seeds can read noticeably higher or lower.
+The dispersion rows are the sigma over the 40 fixed seeds of CI. A sigma from 40 samples carries about 11 % statistical error, so another set of 40 seeds can read noticeably higher or lower. `make mismatch` runs the same benches on 200 seeds at ss_cold and ss_hot (`doc/mismatch.rst`, run on the circuits of commit 0e2de7e, mixed). The low range's sigma was 69.3 and 71.5 e- and the high range's 175.5 and 177.0 e-, and every sample gave one pulse at 800 e-, none at 0 e- and one near its own threshold in both ranges.
 
 The `sink` bench draws IBIAS with a kit NMOS mirror (two nfet_01v8 of W 2, L 4) in place of the ideal source. The channel then gave one pulse at 800 e- and at 5 ke- at every corner, and its 5 ke- width was at most 4.7 % shorter (ff_hot), because the mirror carries a few percent more than 100 nA with its drain at the pin's voltage. The same held at the seven crossings of `doc/crossings.rst`.
 
